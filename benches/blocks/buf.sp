@@ -1,0 +1,61 @@
+tobquad_buf: swing at 5.85 GHz into 60 fF per side, input capacitance, pole
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.include ../../cells/tobquad_buf.spice
+.options method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 1.2
+Vsense vdd vdd_buf 0
+Iref vdd nb_buf 100u
+XBDIODE nb_buf nb_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+
+* TANK DRIVE
+* 0.5 V differential amplitude at DC = vdd, 50 ohm per side
+Vinp source_p 0 dc 1.2 ac 1 sin(1.2 0.25 5.85g)
+Vinn source_n 0 dc 1.2 ac 1 180 sin(1.2 0.25 5.85g 0 0 180)
+Rsourcep source_p inp 50
+Rsourcen source_n inn 50
+Xbuf inp inn outp outn nb_buf vdd vdd_buf 0 tobquad_buf
+
+* MIXER LOAD
+XLoadp outp 0 cap_cmim w=6.32u l=6.32u
+XLoadn outn 0 cap_cmim w=6.32u l=6.32u
+
+.control
+set num_threads=1
+op
+let tail_margin_v = @n.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xbuf.xtail.nsg13_lv_nmos[vdss]
+echo "tail_v = $&v(xbuf.tail_low)"
+echo "tail_margin_v = $&tail_margin_v"
+
+ac dec 40 1g 100g
+let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_low_db find gain_db at=1g
+let gain_cut_db = gain_low_db - 3
+meas ac pole_hz when gain_db=gain_cut_db
+let pole_ghz = pole_hz/1e9
+echo "pole_ghz = $&pole_ghz"
+
+ac lin 1 5.85g 5.85g
+let admittance = (v(source_p)-v(inp))/50/v(inp)
+let cin_ff = imag(admittance)/(2*pi*5.85e9)*1e15
+echo "cin_ff = $&cin_ff"
+
+tran 0.5p 4n
+let out_diff = v(outp)-v(outn)
+let out_cm = (v(outp)+v(outn))/2
+let supply = i(vsense)
+meas tran out_max max out_diff from=2.5n to=4n
+meas tran out_min min out_diff from=2.5n to=4n
+meas tran out_cm_v avg out_cm from=2.5n to=4n
+meas tran idd avg supply from=2.5n to=4n
+let swing_mvpp = (out_max-out_min)*1e3
+let idd_ma = idd*1e3
+echo "swing_mvpp = $&swing_mvpp"
+echo "idd_ma = $&idd_ma"
+echo "out_cm_v = $&out_cm_v"
+.endc
+.end

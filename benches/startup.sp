@@ -1,0 +1,30 @@
+tobquad startup: enable to full swing in both ranges at the bottom of tuning
+.include ../cells/tobquad.spice
+.param band_level=0 band_to=0 band_at=1 tune_level=0.1
++ en_start=0 en_at=0.5n off_at=1 off_for=2n
+.include tobquad_pins.inc
+
+* KICK
+* 1 mV differential on tank I at the en edge
+Ikick xdut.di_n xdut.di_p pulse(0 80u 0.5n 1p 1p 10p)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach level 0 1
+  alterparam band_level=$level
+  alterparam band_to=$level
+  reset
+  tran 2p 25n 0 2p
+  let lo0 = v(lo0_p)-v(lo0_n)
+  let lo90 = v(lo90_p)-v(lo90_n)
+  let lo180 = v(lo180_p)-v(lo180_n)
+  let lo270 = v(lo270_p)-v(lo270_n)
+  let tank_i = v(xdut.di_p)-v(xdut.di_n)
+  let tank_q = v(xdut.dq_p)-v(xdut.dq_n)
+  wrdata startup_b{$level}.txt en vdd tank_i tank_q lo0 lo90 lo180 lo270
+end
+.endc
+.end

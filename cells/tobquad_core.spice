@@ -1,0 +1,102 @@
+.subckt tobquad_core di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq
++ nb_core en vtune sw swb vss
+
+* PAIRS
+* 192u at 1.6 mA sits in moderate inversion (gm/Id near 13) for start-up at hot ss
+XMip di_p gi_p xsi_p vss sg13_lv_nmos w=192u l=0.13u ng=48
+XMin di_n gi_n xsi_n vss sg13_lv_nmos w=192u l=0.13u ng=48
+XMqp dq_p gq_p xsq_p vss sg13_lv_nmos w=192u l=0.13u ng=48
+XMqn dq_n gq_n xsq_n vss sg13_lv_nmos w=192u l=0.13u ng=48
+
+* COUPLING PHASE
+* The series rsil at each S2 end and the MIM across the sources give the S2 path an
+* RC lag of about 30 degrees (omega R C near 0.6 at 5.25 GHz). That takes loop gain
+* from the Q-leading mode, so it dies even when started at full swing.
+XRsip si_p xsi_p vss rsil w=4u l=4u   $ 9.2 ohm
+XRsin si_n xsi_n vss rsil w=4u l=4u   $ 9.2 ohm
+XCsi xsi_p xsi_n cap_cmim w=25.8u l=25.8u   $ 1.0 pF across the sources
+XRsqp sq_p xsq_p vss rsil w=4u l=4u   $ 9.2 ohm
+XRsqn sq_n xsq_n vss rsil w=4u l=4u   $ 9.2 ohm
+XCsq xsq_p xsq_n cap_cmim w=25.8u l=25.8u   $ 1.0 pF across the sources
+
+* TAILS
+* Eight repeated 8u/1u units per tail in 2u fingers, as the bias diode: 32 times
+* its current, 64 um^2 for sigma(dI/I) near 0.3 % between I and Q. en switches
+* sit above them, so nb_core never moves at enable.
+XEi ti en xti vss sg13_lv_nmos w=40u l=0.13u ng=10   $ 50 mV at 3.2 mA
+XTi1 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi2 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi3 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi4 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi5 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi6 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi7 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTi8 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XEq tq en xtq vss sg13_lv_nmos w=40u l=0.13u ng=10   $ 50 mV at 3.2 mA
+XTq1 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq2 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq3 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq4 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq5 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq6 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq7 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+XTq8 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+
+* VARACTORS
+* Inversion mode, gate on the tank, source and drain on vtune. Eight 10u/0.5u per
+* node give 0.18 pF differential swing per tank, Q near 180: each range
+* spans its band with 3 % to spare at typical.
+XVip1 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip2 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip3 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip4 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip5 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip6 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip7 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVip8 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin1 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin2 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin3 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin4 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin5 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin6 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin7 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVin8 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp1 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp2 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp3 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp4 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp5 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp6 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp7 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqp8 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn1 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn2 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn3 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn4 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn5 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn6 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn7 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+XVqn8 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+
+* RANGE BANK
+* 0.285 pF each side in series with a 120u switch: 0.11 pF differential step with
+* the switch off-capacitance counted, Q above 40 with Ron near 5 ohm. The switch
+* nodes return to swb, so an off switch sees -vdd on its gate and reverse-biased
+* junctions.
+XCbip di_p bi_p cap_cmim w=13.8u l=13.8u
+XCbin di_n bi_n cap_cmim w=13.8u l=13.8u
+XSi bi_p sw bi_n vss sg13_lv_nmos w=120u l=0.13u ng=30
+XRbip bi_p swb vss rppd w=0.5u l=20u   $ 10 kohm
+XRbin bi_n swb vss rppd w=0.5u l=20u
+XCbqp dq_p bq_p cap_cmim w=13.8u l=13.8u
+XCbqn dq_n bq_n cap_cmim w=13.8u l=13.8u
+XSq bq_p sw bq_n vss sg13_lv_nmos w=120u l=0.13u ng=30
+XRbqp bq_p swb vss rppd w=0.5u l=20u   $ 10 kohm
+XRbqn bq_n swb vss rppd w=0.5u l=20u
+
+* FIXED TANK CAPACITANCE
+* Centres both ranges on their bands at typical
+XFi di_p di_n cap_cmim w=13.8u l=13.8u   $ 0.285 pF
+XFq dq_p dq_n cap_cmim w=13.8u l=13.8u
+.ends tobquad_core

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. The first
+round found DR1 to DR9 by working cases by hand. The second round (R1 to R4)
+came later, also from reading, and was checked here against the first
+transistor-level circuit. Each case is listed with the fix we made and the
+test or run that covers it. A run named "signoff" is ``signoff run
+signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - A fixed bank shrinks the low range's fractional tuning; a varactor sized
+       for the high range left cover_low_top 15 MHz short at slow.
+     - serious
+     - The varactor is sized for the low range, with 3 % margin at typical
+       (low 4.95 to 5.57 GHz, high 5.29 to 6.09 GHz at tt).
+     - tune bench, every corner (signoff); crossings still open, see R2
+   * - DR2
+     - lo180 and lo270 are lo0 and lo90 inverted, so a tank error reads +e, -e,
+       +e, -e and the signed worst pair turned a fixed error into spread.
+     - serious
+     - The 90-180 and 270-0 deviations are negated before the worst pair is
+       taken.
+     - test_meas.py (four phases, +3 deg, +/-0.2 deg skews); mismatch bench
+   * - DR3
+     - Both senses of rotation solve the coupled tanks; a kick on tank I alone
+       seeds both, and a bimodal design would pass.
+     - serious
+     - The S2 current is given a 30 degree lag by a series rsil at each S2 end
+       and a 1 pF MIM across the pair's sources, so the Q-leading mode has less
+       loop gain and is unstable even at full swing (R1).
+     - order bench (5 cases), order and order_tune rows, every corner
+   * - DR4
+     - A dead oscillator rings down near 90 degrees and could pass the
+       frequency and phase rows.
+     - serious
+     - A waveform is an oscillation only with at least 50 mV settled amplitude
+       and an envelope over its last 3 ns within 5 % of the 3 ns before;
+       otherwise no figure is printed.
+     - test_meas.py (1 mV ring-down, growing envelope refused)
+   * - DR5
+     - At fixed current gm falls with temperature, so start-up is worst at ss,
+       1.14 V, 85 C, not cold.
+     - serious
+     - Pairs of 192 um in moderate inversion with gate winding ratio 0.63;
+       t90 is 5.1 ns at slow, 4.6 ns at fast.
+     - startup bench (signoff); the hot crossing is still open (pending)
+   * - DR6
+     - Matched tails need large gates, which slowed enable.
+     - serious
+     - nb_core stays biased; en switches sit in series above the tails in the
+       core and the buffers. Each tail is eight repeated 8u/1u units.
+     - mismatch bench (30 samples), startup bench
+   * - DR7
+     - The plan's 2.0 V device limit was a breakdown, not a rating.
+     - minor
+     - Rows hold every core terminal pair to 1.6 V and the pairs' Vds to
+       1.5 V, both ranges, mid and both ends of tuning.
+     - device_voltage, device_vds and their _tune rows, every corner
+   * - DR8
+     - MOS capacitance is smallest at slow, MIM largest.
+     - minor
+     - Counted in the tuning margin.
+     - tune bench, every corner
+   * - DR9
+     - A secant search for 5.85 GHz could leave the vtune range.
+     - minor
+     - vtune is clamped to 0.1 to 1.1 V and no figure is printed off
+       5.85 +/- 0.02 GHz.
+     - drive bench at slow
+   * - R1
+     - A 10 % gain advantage leaves the wrong sense stable at full swing while
+       sin(phi) < m; the plan's order bench seeded it only 2:1 and small.
+     - serious
+     - Held: with the first core the wrong sense started at full swing stayed
+       at -90 deg. Fixed by the S2 phase network (DR3). The order bench now
+       starts each range in the wrong sense at full swing and nudges it, and
+       also enables from a 10:1 wrong-sense seed.
+     - order bench, cases 1, 2 and 5
+   * - R2
+     - At the crossings ff/wcs and ss/bcs the MIM and MOS shifts add, and no
+       planned run covered them.
+     - serious
+     - Not run yet. The tuning margin was widened for it (about 3 % each side
+       at tt); the crossings are on the pending list.
+     - pending: crossings
+   * - R3
+     - Tank swing set by current reaches 1.65 V on the drains at fast, and no
+       row held the device limit.
+     - serious
+     - Held for the plan. Tail current is 3.2 mA per tank with the S2 network
+       losses; project rows bind the device voltages at every corner. The
+       largest is 1.58 V at fast, high range, top of tuning.
+     - device_* rows (signoff)
+   * - R4
+     - Rows required on extracted transistors were planned only in a
+       schematic configuration.
+     - serious
+     - Not built yet: the core is not drawn. Its analog configuration will run
+       tune, mismatch, startup and drive on the extracted core.
+     - pending: layout_core, extracted_rows

@@ -1,0 +1,1 @@
+"""Figures of the tobquad benches from ngspice wrdata files."""

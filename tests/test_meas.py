@@ -1,0 +1,376 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas.crossings import frequency
+from meas.errors import MeasError
+from meas.leeson import kelvin, leeson_dbc, noise_factor, tank_resonance
+from meas.phase import lead_deg, pair_errors_deg, quadrature_error_deg, wrap_deg
+from meas.pick import least, most, worst
+from meas.settling import check_oscillation, enable_time, startup_ns
+from meas.wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+BROKEN_CASES = ["empty.txt", "header_only.txt", "truncated.txt", "garbled_field.txt",
+                "wrong_columns.txt", "decreasing_time.txt", "nan_value.txt"]
+
+
+# HELPERS
+
+def sample_times(stop=25e-9, seed=0):
+    """Uneven steps of 2 to 3 ps, as a transient writes them."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 3e-12, int(stop / 2e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def four_phases(t, frequency_hz, lag_deg=90.0, amplitude=0.3, skew180_deg=0.0,
+                skew270_deg=0.0):
+    """lo0 at zero phase, lo90 lagging by lag_deg, lo180 and lo270 their inverses delayed by a skew."""
+    phase = 2 * np.pi * frequency_hz * t
+    lag, skew180, skew270 = np.radians([lag_deg, skew180_deg, skew270_deg])
+    return {"lo0": amplitude * np.sin(phase),
+            "lo90": amplitude * np.sin(phase - lag),
+            "lo180": -amplitude * np.sin(phase - skew180),
+            "lo270": -amplitude * np.sin(phase - lag - skew270)}
+
+
+def core_columns(t, frequency_hz, tank_amplitude=0.6, lo_amplitude=0.3):
+    """A settled core: tanks, outputs, supply current and device nodes."""
+    phase = 2 * np.pi * frequency_hz * t
+    columns = {"time": t, **four_phases(t, frequency_hz, amplitude=lo_amplitude),
+               "tank_i": tank_amplitude * np.sin(phase),
+               "tank_q": tank_amplitude * np.sin(phase - np.pi / 2),
+               "idd": 0.012 + 0.001 * np.sin(2 * phase),
+               "vtune": np.full_like(t, 0.6)}
+    for core, tank in (("i", columns["tank_i"]), ("q", columns["tank_q"])):
+        columns[f"d{core}_p"] = 0.9 + tank / 2
+        columns[f"d{core}_n"] = 0.9 - tank / 2
+        columns[f"g{core}_p"] = columns[f"d{core}_n"]
+        columns[f"g{core}_n"] = columns[f"d{core}_p"]
+        columns[f"s{core}_p"] = columns[f"s{core}_n"] = np.full_like(t, 0.2)
+    return columns
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="% .8e")
+
+
+def run_meas(bench, folder, **env):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), **env}
+    return subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines()]
+    return [(name, float(value)) for name, value in pairs]
+
+
+def assert_refused(result):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert result.stderr.strip()
+
+
+# PHASE AND FREQUENCY
+
+def test_frequency_and_lead_of_iq_pair():
+    t = sample_times()
+    outputs = four_phases(t, 5.25e9, lag_deg=93.0)
+    assert frequency(t, outputs["lo0"]) == pytest.approx(5.25e9, rel=1e-3)
+    assert lead_deg(t, outputs["lo0"], outputs["lo90"]) == pytest.approx(93.0, abs=0.1)
+
+
+def test_swapped_iq_flips_lead():
+    t = sample_times()
+    outputs = four_phases(t, 5.25e9, lag_deg=93.0)
+    assert lead_deg(t, outputs["lo90"], outputs["lo0"]) == pytest.approx(-93.0, abs=0.1)
+
+
+def test_wrap_deg_range():
+    assert wrap_deg(180.0) == 180.0
+    assert wrap_deg(-180.0) == 180.0
+    assert wrap_deg(270.0) == -90.0
+    assert wrap_deg(-93.0) == -93.0
+
+
+def test_duty_cycle_offset_leaves_phase():
+    t = sample_times()
+    phase = 2 * np.pi * 5.25e9 * t
+    offset = np.tanh(3 * np.sin(phase)) + 0.3
+    reference = np.tanh(3 * np.sin(phase - np.pi / 2))
+    assert lead_deg(t, offset, reference) == pytest.approx(90.0, abs=0.1)
+
+
+def test_quadrature_error_with_skews():
+    t = sample_times()
+    outputs = four_phases(t, 5.25e9, lag_deg=93.0, skew180_deg=0.2, skew270_deg=-0.2)
+    order = [outputs[name] for name in ("lo0", "lo90", "lo180", "lo270")]
+    assert pair_errors_deg(t, *order) == pytest.approx([3.0, 2.8, 2.6, 2.8], abs=0.05)
+    assert quadrature_error_deg(t, *order) == pytest.approx(3.0, abs=0.1)
+    swapped = [outputs[name] for name in ("lo90", "lo0", "lo270", "lo180")]
+    assert quadrature_error_deg(t, *swapped) == pytest.approx(-3.0, abs=0.1)
+
+
+@pytest.mark.parametrize("values", [[1.0, -3.2, 2.9], [2.9, -3.2, 1.0]])
+def test_worst_pick_in_both_orders(values):
+    assert worst(values) == -3.2
+    assert least(values) == -3.2
+    assert most(values) == 2.9
+
+
+def test_pick_refuses_nothing_and_nan():
+    with pytest.raises(MeasError):
+        worst([])
+    with pytest.raises(MeasError):
+        most([1.0, float("nan")])
+
+
+# READER
+
+@pytest.mark.parametrize("case", BROKEN_CASES)
+def test_reader_refuses_broken_file(case):
+    with pytest.raises(MeasError):
+        read_wrdata(CASES / case)
+
+
+def test_reader_refuses_missing_and_short_files(tmp_path):
+    with pytest.raises(MeasError, match="missing"):
+        read_wrdata(tmp_path / "quad_b0.txt")
+    with pytest.raises(MeasError, match="rows"):
+        read_wrdata(CASES / "repeated_time.txt", min_rows=100)
+
+
+def test_reader_drops_repeated_time():
+    table = read_wrdata(CASES / "repeated_time.txt")
+    assert list(table["time"]) == [0.0, 2.5e-12, 5e-12, 7.5e-12]
+    assert table["lo0"][1] == 2.48e-2
+
+
+@pytest.mark.parametrize("case", BROKEN_CASES + [None])
+def test_quad_refuses_broken_or_missing_file(tmp_path, case):
+    if case is not None:
+        for band in ("b0", "b1"):
+            shutil.copy(CASES / case, tmp_path / f"quad_{band}.txt")
+    assert_refused(run_meas("quad", tmp_path))
+
+
+def test_unset_signoff_dir_exits_2():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "meas", "quad"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# OSCILLATION CHECK
+
+def enveloped_pair(t, envelope):
+    phase = 2 * np.pi * 5.25e9 * t
+    return {"time": t, "lo0": envelope * np.sin(phase), "lo90": envelope * np.sin(phase - np.pi / 2)}
+
+
+RING_DOWN = 1e-3 * np.exp(-0.24 * sample_times() * 1e9)
+GROWING = 0.05 * np.exp(0.1 * sample_times() * 1e9)
+
+
+@pytest.mark.parametrize("envelope", [RING_DOWN, GROWING], ids=["ring_down", "growing"])
+def test_unsettled_oscillation_refused(tmp_path, envelope):
+    columns = enveloped_pair(sample_times(), envelope)
+    with pytest.raises(MeasError):
+        check_oscillation(columns["time"], columns["lo0"])
+    write_wrdata(tmp_path / "order_a.txt", columns)
+    assert_refused(run_meas("order", tmp_path))
+
+
+def test_steady_oscillation_accepted(tmp_path):
+    t = sample_times()
+    columns = enveloped_pair(t, np.full_like(t, 0.5))
+    assert check_oscillation(t, columns["lo0"]) == pytest.approx(0.5, rel=2e-3)
+    write_wrdata(tmp_path / "order_a.txt", columns)
+    result = run_meas("order", tmp_path)
+    assert result.returncode == 0, result.stderr
+    (name, value), = figures(result.stdout)
+    assert name == "lead_deg"
+    assert value == pytest.approx(90.0, abs=0.1)
+
+
+# START-UP
+
+def startup_columns(t, tau_i=1.5e-9, tau_q=1.8e-9):
+    """en crossing half of 1.2 V at 1.05 ns; tank envelopes rising from then with tau_i and tau_q."""
+    enabled_at = 1.05e-9
+    since = np.clip(t - enabled_at, 0.0, None)
+    phase = 2 * np.pi * 5.25e9 * t
+    tank_i = 0.6 * (1 - np.exp(-since / tau_i)) * np.sin(phase)
+    tank_q = 0.6 * (1 - np.exp(-since / tau_q)) * np.sin(phase - np.pi / 2)
+    return {"time": t, "en": np.clip((t - 1e-9) / 0.1e-9, 0.0, 1.0) * 1.2,
+            "vdd": np.full_like(t, 1.2), "tank_i": tank_i, "tank_q": tank_q,
+            "lo0": tank_i / 2, "lo90": tank_q / 2, "lo180": -tank_i / 2, "lo270": -tank_q / 2}
+
+
+def test_startup_time_of_one_tank():
+    columns = startup_columns(sample_times())
+    t = columns["time"]
+    enabled_at = enable_time(t, columns["en"], 0.6)
+    assert enabled_at == pytest.approx(1.05e-9, abs=1e-13)
+    # the first half cycle past 1.5 ns * ln 10, within half a period
+    assert 3.42 < startup_ns(t, columns["tank_i"], enabled_at) < 3.56
+
+
+def test_startup_bench_takes_later_tank(tmp_path):
+    columns = startup_columns(sample_times())
+    for band in ("b0", "b1"):
+        write_wrdata(tmp_path / f"startup_{band}.txt", columns)
+    result = run_meas("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert [name for name, _ in printed] == ["t90_ns", "lead_deg"] * 2
+    for name, value in printed:
+        if name == "t90_ns":
+            assert 4.10 < value < 4.26
+        else:
+            assert value == pytest.approx(90.0, abs=0.1)
+
+
+# PHASE NOISE
+
+def test_leeson_known_answer():
+    # Psig = 0.8^2 / (2 * 500) = 6.4e-4 W
+    # 2 F k T / Psig = 2 * 2 * 1.380649e-23 * 300 / 6.4e-4 = 2.588717e-17
+    # 1 + (5.25e9 / (2 * 10 * 1e6))^2 = 1 + 262.5^2 = 68907.25
+    # 10 log10(2.588717e-17 * 68907.25) = 10 log10(1.783814e-12) = -117.4865
+    value = leeson_dbc(1e6, 5.25e9, 10.0, 500.0, 0.8, 2.0, kelvin(26.85))
+    assert value == pytest.approx(-117.4865, abs=1e-3)
+
+
+def test_noise_factor_of_tank_noise_alone():
+    # the tank's own 4kT/Rp alone is F = 1; device noise equal to it doubles it
+    temp_k = 300.0
+    tank = 4 * 1.380649e-23 * temp_k / 500.0
+    assert noise_factor(tank, 500.0, temp_k) == pytest.approx(1.0)
+    assert noise_factor(2 * tank, 500.0, temp_k) == pytest.approx(2.0)
+    with pytest.raises(MeasError):
+        noise_factor(0.0, 500.0, temp_k)
+    with pytest.raises(MeasError):
+        noise_factor(0.5 * tank, 500.0, temp_k)
+
+
+def parallel_tank(f, f0=5.25e9, q=12.0, rp=400.0):
+    return rp / (1 + 1j * q * (f / f0 - f0 / f))
+
+
+def test_tank_resonance_of_parallel_rlc():
+    f = np.linspace(5.0e9, 5.5e9, 201)
+    f0, rp, ql = tank_resonance(f, parallel_tank(f))
+    assert f0 == pytest.approx(5.25e9, rel=1e-4)
+    assert rp == pytest.approx(400.0, rel=1e-3)
+    assert ql == pytest.approx(12.0, rel=5e-3)
+    above = np.linspace(5.4e9, 5.6e9, 51)
+    with pytest.raises(MeasError):
+        tank_resonance(above, parallel_tank(above))
+
+
+def write_pnoise(folder, sweep):
+    write_wrdata(folder / "pnoise.txt", core_columns(sample_times(), 5.25e9))
+    z = parallel_tank(sweep)
+    write_wrdata(folder / "pnoise_ac.txt", {"frequency": sweep, "zre": z.real, "zim": z.imag})
+    # onoise = Rp sqrt(2 4kT/Rp) at 300 K, so F = 2
+    onoise = np.full_like(sweep, 400.0 * math.sqrt(2 * 4 * 1.380649e-23 * 300.0 / 400.0))
+    write_wrdata(folder / "pnoise_noise.txt", {"frequency": sweep, "onoise": onoise})
+
+
+def test_pnoise_bench(tmp_path):
+    write_pnoise(tmp_path, np.linspace(5.0e9, 5.5e9, 201))
+    result = run_meas("pnoise", tmp_path, SIGNOFF_TEMP="26.85")
+    assert result.returncode == 0, result.stderr
+    printed = dict(figures(result.stdout))
+    assert list(printed) == ["pn_1mhz_dbc", "ql", "rp_ohm", "noise_factor", "amp_v", "f_ghz"]
+    assert printed["ql"] == pytest.approx(12.0, rel=5e-3)
+    assert printed["rp_ohm"] == pytest.approx(400.0, rel=1e-3)
+    assert printed["noise_factor"] == pytest.approx(2.0, rel=1e-3)
+    assert printed["amp_v"] == pytest.approx(0.6, rel=2e-3)
+    expected = leeson_dbc(1e6, 5.25e9, 12.0, 400.0, 0.6, 2.0, 300.0)
+    assert printed["pn_1mhz_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_pnoise_refuses_sweep_without_resonance(tmp_path):
+    write_pnoise(tmp_path, np.linspace(5.4e9, 5.6e9, 51))
+    assert_refused(run_meas("pnoise", tmp_path, SIGNOFF_TEMP="26.85"))
+
+
+# BENCHES END TO END
+
+def test_quad_bench(tmp_path):
+    t = sample_times()
+    write_wrdata(tmp_path / "quad_b0.txt", core_columns(t, 5.25e9))
+    write_wrdata(tmp_path / "quad_b1.txt", core_columns(t, 5.80e9))
+    result = run_meas("quad", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    band = ["lead_deg", "f_ghz", "swing_mvpp", "vpeak_v", "vds_peak_v"]
+    assert [name for name, _ in printed] == band * 2 + ["idd_ma"]
+    for values, f_ghz in ((printed[0:5], 5.25), (printed[5:10], 5.80)):
+        lead, f, swing, vpeak, vds_peak = (value for _, value in values)
+        assert lead == pytest.approx(90.0, abs=0.1)
+        assert f == pytest.approx(f_ghz, rel=1e-3)
+        assert swing == pytest.approx(600.0, rel=5e-3)
+        # drains reach 0.9 + 0.3 V against ground; sources sit at 0.2 V
+        assert vpeak == pytest.approx(1.2, abs=5e-3)
+        assert vds_peak == pytest.approx(1.0, abs=5e-3)
+    assert printed[10][1] == pytest.approx(12.0, rel=2e-3)
+
+
+def test_drive_bench(tmp_path):
+    write_wrdata(tmp_path / "drive.txt", core_columns(sample_times(), 5.85e9))
+    result = run_meas("drive", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert [name for name, _ in printed] == ["swing_mvpp", "f_ghz"]
+    assert printed[0][1] == pytest.approx(600.0, rel=5e-3)
+    assert printed[1][1] == pytest.approx(5.85, rel=1e-3)
+
+
+def test_drive_bench_refuses_other_frequency(tmp_path):
+    write_wrdata(tmp_path / "drive.txt", core_columns(sample_times(), 5.25e9))
+    assert_refused(run_meas("drive", tmp_path))
+
+
+def test_tune_bench(tmp_path):
+    t = sample_times()
+    ends = {("b0", "lo"): 5.10e9, ("b0", "hi"): 5.40e9, ("b1", "lo"): 5.70e9, ("b1", "hi"): 5.90e9}
+    for (band, end), f_hz in ends.items():
+        columns = core_columns(t, f_hz)
+        del columns["idd"]
+        write_wrdata(tmp_path / f"tune_{band}_{end}.txt", columns)
+    result = run_meas("tune", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert [name for name, _ in printed] == (
+        ["f_low_min_ghz", "f_low_max_ghz", "f_high_min_ghz", "f_high_max_ghz"]
+        + ["lead_deg"] * 4 + ["vpeak_v", "vds_peak_v"])
+    assert [value for _, value in printed[:4]] == pytest.approx([5.10, 5.40, 5.70, 5.90], rel=1e-3)
+
+
+def test_mismatch_bench(tmp_path):
+    t = sample_times()
+    columns = core_columns(t, 5.25e9)
+    columns.update(four_phases(t, 5.25e9, lag_deg=87.0))
+    write_wrdata(tmp_path / "mismatch.txt", columns)
+    result = run_meas("mismatch", tmp_path)
+    assert result.returncode == 0, result.stderr
+    (error_name, error), (lead_name, lead) = figures(result.stdout)
+    assert (error_name, lead_name) == ("err_deg", "lead_deg")
+    assert error == pytest.approx(-3.0, abs=0.1)
+    assert lead == pytest.approx(87.0, abs=0.1)
