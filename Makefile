@@ -4,7 +4,7 @@ BENCH := quad
 PDK := ihp-sg13g2
 export PDK
 
-.PHONY: test quad sim signoff blocks record clean
+.PHONY: test quad sim signoff blocks record crossings clean
 
 # Measurement code against signals with known answers
 test:
@@ -39,3 +39,8 @@ record:
 
 clean:
 	rm -rf build
+
+# Crossings outside CI; the table goes to runs/crossings.md with the day it was run
+CROSSINGS := ffw_cold:tune ffw_hot:tune ssb_cold:tune ssb_hot:tune ss_hot_low:startup ff_hot_low:startup ff_hot_low:quad
+crossings:
+	python3 tools/crossings.py benches/crossings.toml runs/crossings.md $(CROSSINGS)

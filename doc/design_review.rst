@@ -23,7 +23,7 @@ signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``.
      - serious
      - The varactor is sized for the low range, with 3 % margin at typical
        (low 4.95 to 5.57 GHz, high 5.29 to 6.09 GHz at tt).
-     - tune bench, every corner (signoff); crossings still open, see R2
+     - tune bench, every corner (signoff); crossings (R2)
    * - DR2
      - lo180 and lo270 are lo0 and lo90 inverted, so a tank error reads +e, -e,
        +e, -e and the signed worst pair turned a fixed error into spread.
@@ -52,8 +52,8 @@ signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``.
        1.14 V, 85 C, not cold.
      - serious
      - Pairs of 192 um in moderate inversion with gate winding ratio 0.63;
-       t90 is 5.1 ns at slow, 4.6 ns at fast.
-     - startup bench (signoff); the hot crossing is still open (pending)
+       t90 is 5.1 ns at slow and 8.6 ns at ss, 1.14 V, 85 C.
+     - startup bench (signoff; make crossings, ss_hot_low)
    * - DR6
      - Matched tails need large gates, which slowed enable.
      - serious
@@ -90,15 +90,18 @@ signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``.
      - At the crossings ff/wcs and ss/bcs the MIM and MOS shifts add, and no
        planned run covered them.
      - serious
-     - Not run yet. The tuning margin was widened for it (about 3 % each side
-       at tt); the crossings are on the pending list.
-     - pending: crossings
+     - Held for the plan's margins. The tuning was widened to about 3 % each
+       side at tt. At ff/wcs and ss/bcs, -20 and 85 C, every coverage row is
+       met; the least margin is 0.4 % (5.371 GHz against 5.35 at ff, wcs,
+       -20 C). Block benches at the crossings are not run yet (pending).
+     - make crossings (runs/crossings.md); pending: crossings
    * - R3
      - Tank swing set by current reaches 1.65 V on the drains at fast, and no
        row held the device limit.
      - serious
-     - Held for the plan. Tail current is 3.2 mA per tank with the S2 network
-       losses; project rows bind the device voltages at every corner. The
+     - Held for the plan. Each tail is 32 units of the 100 uA reference, and
+       the S2 network's loss keeps the swing down; project rows bind the device
+       voltages at every corner. The
        largest is 1.58 V at fast, high range, top of tuning.
      - device_* rows (signoff)
    * - R4

@@ -18,9 +18,9 @@ mixer.
        | nb_buf         v   v       +---------------------------------+
        |           +--------------+ | P_Q : dq_p -- vdd -- dq_n       |
        |   en ---->| tobquad_core | | S1_Q: gq_n -- vg  -- gq_p       | gates of pair Q
-       |  vtune -->| pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
-       |           | varactors    | +---------------- TF_Q -----------+
-       |           | range bank   |
+       |  (and the | pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
+       |  buffers) | varactors    | +---------------- TF_Q -----------+
+       |  vtune -->| range bank   |
        |           | S2 phase RC  |
        |           +--------------+
        v
@@ -57,6 +57,11 @@ wcs, -20 C, 1.14 V), fast (ff, bcs, 85 C, 1.26 V).
 | order_tune (project), both ends of tuning | 86 to 94 deg | 90.00 deg | fast | schematic |
 | device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.584 V | fast | schematic |
 | device_vds (project), pair Vds | at most 1.5 V | 0.764 V | slow | schematic |
+
+The coverage and start-up rows were also run outside CI at the crossings where
+the MIM and MOS shifts add (ff/wcs and ss/bcs at -20 and 85 C) and at ss and ff,
+1.14 V, 85 C; every row was met, with the least margin 0.4 % on cover_low_top
+at ff/wcs/-20 C (`make crossings`, table in `runs/crossings.md`).
 
 The phase-noise figure is Leeson's equation in Lee and Hajimiri's form, with
 the loaded Q and Rp of the tank from `.ac`, the noise factor from `.noise` with
