@@ -53,6 +53,7 @@ wcs, -20 C, 1.14 V), fast (ff, bcs, 85 C, 1.26 V).
 | phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.9 dBc/Hz | slow | schematic (estimate) |
 | phase_noise_stretch | at most -112 dBc/Hz | -108.9 dBc/Hz, missed | slow | schematic (estimate) |
 | model, frequency against transistors | at most 0.5 % | not built | | pending |
+| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.27 to 91.49 deg | tt | schematic |
 | order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.02 deg | slow | schematic |
 | order_tune (project), both ends of tuning | 86 to 94 deg | 90.00 deg | fast | schematic |
 | device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.584 V | fast | schematic |
@@ -119,7 +120,8 @@ parts of the specification not built yet; CI prints it.
 | `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated wire loads |
 
 The buffers carry their own en switch, so nb_buf stays biased and the bias block
-has no en pin.
+has no en pin. No block has a feedback amplifier or a self-biased loop: every
+current is mirrored from iref.
 
 ## Benches
 
