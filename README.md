@@ -70,9 +70,10 @@ the loop opened at the gates, and the swing from a transient. ngspice has no
 periodic noise analysis, so it is an estimate and is reported as one. The
 mismatch rows run at the typical corner only.
 
-A 30 ns transient of the whole circuit took 23.3 s of CPU at the slow corner
-(ngspice `rusage`, one thread). One whole CI run, `.ci/run` in a fresh clone,
-took the wall time given in `runs/ci_time.md`.
+The longest transient is the pnoise bench's 20 ns record, which carries the
+open-loop copy beside the circuit: 27.9 s of CPU at tt. A 30 ns transient of the
+whole circuit alone took 23.3 s at slow. Both were read with ngspice's `rusage`
+on one thread, from the decks that `signoff sim` wrote. CI_WALL_TIME
 
 ## Use
 
