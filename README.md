@@ -73,7 +73,9 @@ mismatch rows run at the typical corner only.
 The longest transient is the pnoise bench's 20 ns record, which carries the
 open-loop copy beside the circuit: 27.9 s of CPU at tt. A 30 ns transient of the
 whole circuit alone took 23.3 s at slow. Both were read with ngspice's `rusage`
-on one thread, from the decks that `signoff sim` wrote. CI_WALL_TIME
+on one thread, from the decks that `signoff sim` wrote. One whole CI run,
+`.ci/run` in a fresh clone with an empty HOME, took 212 s of wall time on this
+8-core machine, most of it the sign-off run (203 s for the spec check).
 
 ## Use
 
