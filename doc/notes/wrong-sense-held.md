@@ -16,8 +16,8 @@ Fix: a 9.2 ohm rsil in series with each S2 end and a 1.0 pF MIM across the pair'
 sources. Together they give the S2 current an RC lag of about 30 degrees, which
 costs the Q-leading mode loop gain. The same full-swing wrong-sense start now
 turns round within 3 ns and settles near 90 degrees by 4 ns in both ranges at
-tt, slow and fast. Reversing both S2
-polarities reverses the winner, which confirms the mechanism.
+tt, slow and fast. Reversing both S2 polarities reverses the winner, which
+confirms the mechanism.
 
 Runs: exploration decks outside the project (S2 network off and on, both
 polarities); order bench cases 1 and 2 in `signoff run`.
