@@ -6,7 +6,9 @@ round found DR1 to DR9 by working cases by hand. The second round (R1 to R4)
 came later, also from reading, and was checked here against the first
 transistor-level circuit. Each case is listed with the fix we made and the
 test or run that covers it. A run named "signoff" is ``signoff run
-signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``.
+signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``;
+"make crossings" records its output in ``runs/crossings.md``. Every figure here
+is from the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1

@@ -138,7 +138,7 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 | quad | both ranges at vtune 0.6 V | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, idd_ma |
 | tune | vtune 0.1 and 1.1 V in each range | f_low_min/max_ghz, f_high_min/max_ghz, lead_deg, vpeak_v, vds_peak_v |
 | order | wrong sense at full swing in each range, band change at 12 ns, en low 2 ns at 10 ns, enable from a 10:1 wrong-sense seed | lead_deg |
-| mismatch | one mismatch sample at vtune 0.775 V (5.25 GHz at tt) | err_deg, lead_deg |
+| mismatch | one mismatch sample at vtune 0.775 V (5.25 GHz at tt, from the pnoise search on the schematic) | err_deg, lead_deg |
 | startup | en rising at 0.5 ns in each range, vtune 0.1 V | t90_ns, lead_deg |
 | drive | secant search on vtune for 5.85 GHz in the high range | swing_mvpp, f_ghz |
 | pnoise | search for 5.25 GHz, then `.ac` and `.noise` on an open-loop copy | pn_1mhz_dbc, ql, rp_ohm, noise_factor, amp_v |
