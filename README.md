@@ -62,7 +62,7 @@ wcs, -20 C, 1.14 V), fast (ff, bcs, 85 C, 1.26 V).
 The coverage and start-up rows were also run outside CI at the crossings where
 the MIM and MOS shifts add (ff/wcs and ss/bcs at -20 and 85 C) and at ss and ff,
 1.14 V, 85 C; every row was met, with the least margin 0.4 % on cover_low_top
-at ff/wcs/-20 C (`make crossings`, table in `runs/crossings.md`).
+at ff/wcs/-20 C (`make crossings`, output kept in `runs/crossings.md`).
 
 The phase-noise figure is Leeson's equation in Lee and Hajimiri's form, with
 the loaded Q and Rp of the tank from `.ac`, the noise factor from `.noise` with
