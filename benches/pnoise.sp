@@ -16,10 +16,10 @@ XOTI odi_p odi_n vdd ogi_n ogi_p ovg osq_p osq_n otq tobquad_xfmr
 XOTQ odq_p odq_n vdd ogq_n ogq_p ovg osi_n osi_p oti tobquad_xfmr
 XOC odi_p odi_n odq_p odq_n ovg ovg ovg ovg osi_p osi_n osq_p osq_n oti otq onb_core en vtune
 + osw oswb 0 tobquad_core
-XOGip oti ogi_p oti 0 sg13_lv_nmos w=192u l=0.13u ng=48
-XOGin oti ogi_n oti 0 sg13_lv_nmos w=192u l=0.13u ng=48
-XOGqp otq ogq_p otq 0 sg13_lv_nmos w=192u l=0.13u ng=48
-XOGqn otq ogq_n otq 0 sg13_lv_nmos w=192u l=0.13u ng=48
+XOGip oti ogi_p oti 0 sg13_lv_nmos w=192u l=0.13u ng=16
+XOGin oti ogi_n oti 0 sg13_lv_nmos w=192u l=0.13u ng=16
+XOGqp otq ogq_p otq 0 sg13_lv_nmos w=192u l=0.13u ng=16
+XOGqn otq ogq_n otq 0 sg13_lv_nmos w=192u l=0.13u ng=16
 XOB0 odi_p odi_n olo0_p olo0_n onb_buf en vdd 0 tobquad_buf
 XOB90 odq_p odq_n olo90_p olo90_n onb_buf en vdd 0 tobquad_buf
 XOB180 odi_n odi_p olo180_p olo180_n onb_buf en vdd 0 tobquad_buf

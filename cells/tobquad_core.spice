@@ -2,11 +2,13 @@
 + nb_core en vtune sw swb vss
 
 * PAIRS
-* 192u at 1.6 mA sits in moderate inversion (gm/Id near 13) for start-up at hot ss
-XMip di_p gi_p xsi_p vss sg13_lv_nmos w=192u l=0.13u ng=48
-XMin di_n gi_n xsi_n vss sg13_lv_nmos w=192u l=0.13u ng=48
-XMqp dq_p gq_p xsq_p vss sg13_lv_nmos w=192u l=0.13u ng=48
-XMqn dq_n gq_n xsq_n vss sg13_lv_nmos w=192u l=0.13u ng=48
+* 192u at 1.6 mA sits in moderate inversion (gm/Id near 13) for start-up at hot ss.
+* 12u fingers contacted at both ends: 3.4 ohm of gate poly per device, pole far
+* above 100 GHz, and a quarter of the extracted instances of 4u fingers.
+XMip di_p gi_p xsi_p vss sg13_lv_nmos w=192u l=0.13u ng=16
+XMin di_n gi_n xsi_n vss sg13_lv_nmos w=192u l=0.13u ng=16
+XMqp dq_p gq_p xsq_p vss sg13_lv_nmos w=192u l=0.13u ng=16
+XMqn dq_n gq_n xsq_n vss sg13_lv_nmos w=192u l=0.13u ng=16
 
 * COUPLING PHASE
 * The series rsil at each S2 end and the MIM across the sources give the S2 path an
@@ -45,39 +47,40 @@ XTq8 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
 * VARACTORS
 * Inversion mode, gate on the tank, source and drain on vtune. Eight 10u/0.5u per
 * node give 0.18 pF differential swing per tank, Q near 180: each range
-* spans its band with 3 % to spare at typical.
-XVip1 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip2 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip3 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip4 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip5 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip6 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip7 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVip8 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin1 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin2 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin3 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin4 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin5 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin6 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin7 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVin8 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp1 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp2 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp3 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp4 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp5 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp6 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp7 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqp8 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn1 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn2 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn3 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn4 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn5 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn6 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn7 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
-XVqn8 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
+* spans its band with 3 % to spare at typical. 5u fingers keep the gate poly's
+* own Q above 150, a fraction of a percent of the tank loss.
+XVip1 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip2 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip3 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip4 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip5 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip6 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip7 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVip8 vtune di_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin1 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin2 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin3 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin4 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin5 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin6 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin7 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVin8 vtune di_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp1 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp2 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp3 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp4 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp5 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp6 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp7 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqp8 vtune dq_p vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn1 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn2 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn3 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn4 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn5 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn6 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn7 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
+XVqn8 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * RANGE BANK
 * 0.285 pF each side in series with a 120u switch: 0.11 pF differential step with
@@ -86,12 +89,12 @@ XVqn8 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=5
 * junctions.
 XCbip di_p bi_p cap_cmim w=13.8u l=13.8u
 XCbin di_n bi_n cap_cmim w=13.8u l=13.8u
-XSi bi_p sw bi_n vss sg13_lv_nmos w=120u l=0.13u ng=30
+XSi bi_p sw bi_n vss sg13_lv_nmos w=120u l=0.13u ng=12   $ 10u fingers, gate at DC
 XRbip bi_p swb vss rppd w=0.5u l=20u   $ 10 kohm
 XRbin bi_n swb vss rppd w=0.5u l=20u
 XCbqp dq_p bq_p cap_cmim w=13.8u l=13.8u
 XCbqn dq_n bq_n cap_cmim w=13.8u l=13.8u
-XSq bq_p sw bq_n vss sg13_lv_nmos w=120u l=0.13u ng=30
+XSq bq_p sw bq_n vss sg13_lv_nmos w=120u l=0.13u ng=12
 XRbqp bq_p swb vss rppd w=0.5u l=20u   $ 10 kohm
 XRbqn bq_n swb vss rppd w=0.5u l=20u
 
