@@ -22,27 +22,30 @@ XRsqn sq_n xsq_n vss rsil w=4u l=4u   $ 9.2 ohm
 XCsq xsq_p xsq_n cap_cmim w=25.8u l=25.8u   $ 1.0 pF across the sources
 
 * TAILS
-* Eight repeated 8u/1u units per tail in 2u fingers, as the bias diode: 32 times
-* its current, 64 um^2 for sigma(dI/I) near 0.3 % between I and Q. en switches
-* sit above them, so nb_core never moves at enable.
-XEi ti en xti vss sg13_lv_nmos w=40u l=0.13u ng=10   $ 50 mV at 3.2 mA
-XTi1 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi2 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi3 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi4 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi5 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi6 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi7 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTi8 xti nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XEq tq en xtq vss sg13_lv_nmos w=40u l=0.13u ng=10   $ 50 mV at 3.2 mA
-XTq1 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq2 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq3 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq4 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq5 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq6 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq7 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
-XTq8 xtq nb_core vss vss sg13_lv_nmos w=8u l=1u ng=4
+* Eight repeated 30u/2u units per tail in 10u fingers, 25 times the 9.6u/2u bias
+* diode: 2.5 mA per tail. The ratio is set below the first plan's 3.2 mA because
+* the drain peak at fast, top of tuning, reaches 1.58 V at 2.75 mA against 1.6 V.
+* L = 2u holds each tail within 3 % of the ratio across corners; 480 um^2 per tail
+* gives sigma(dI/I) near 0.2 % between I and Q. The en switches sit above the
+* units, so nb_core never moves at enable.
+XEi ti en xti vss sg13_lv_nmos w=120u l=0.13u ng=12   $ 0.12 V at 2.5 mA: units keep 0.1 V above Vdsat at ss, 1.14 V, 85 C
+XTi1 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi2 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi3 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi4 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi5 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi6 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi7 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTi8 xti nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XEq tq en xtq vss sg13_lv_nmos w=120u l=0.13u ng=12
+XTq1 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq2 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq3 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq4 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq5 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq6 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq7 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
+XTq8 xtq nb_core vss vss sg13_lv_nmos w=30u l=2u ng=3
 
 * VARACTORS
 * Inversion mode, gate on the tank, source and drain on vtune. Eight 10u/0.5u per
