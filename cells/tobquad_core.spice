@@ -86,23 +86,25 @@ XVqn7 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
 XVqn8 vtune dq_n vtune vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * RANGE BANK
-* 0.285 pF each side in series with a 120u switch: 0.11 pF differential step with
-* the switch off-capacitance counted, Q above 40 with Ron near 5 ohm. The switch
+* 0.33 pF each side in series with a 120u switch, Q above 40 with Ron near 5 ohm.
+* Sized on the extracted core, where the switch's off-state capacitance and the
+* wiring took about 20 fF more from the high range than from the low one. The switch
 * nodes return to swb, so an off switch sees -vdd on its gate and reverse-biased
 * junctions.
-XCbip di_p bi_p cap_cmim w=13.8u l=13.8u
-XCbin di_n bi_n cap_cmim w=13.8u l=13.8u
+XCbip di_p bi_p cap_cmim w=14.8u l=14.8u
+XCbin di_n bi_n cap_cmim w=14.8u l=14.8u
 XSi bi_p sw bi_n vss sg13_lv_nmos w=120u l=0.13u ng=12   $ 10u fingers, gate at DC
 XRbip bi_p swb vss rppd w=0.5u l=20u   $ 10 kohm
 XRbin bi_n swb vss rppd w=0.5u l=20u
-XCbqp dq_p bq_p cap_cmim w=13.8u l=13.8u
-XCbqn dq_n bq_n cap_cmim w=13.8u l=13.8u
+XCbqp dq_p bq_p cap_cmim w=14.8u l=14.8u
+XCbqn dq_n bq_n cap_cmim w=14.8u l=14.8u
 XSq bq_p sw bq_n vss sg13_lv_nmos w=120u l=0.13u ng=12
 XRbqp bq_p swb vss rppd w=0.5u l=20u   $ 10 kohm
 XRbqn bq_n swb vss rppd w=0.5u l=20u
 
 * FIXED TANK CAPACITANCE
-* Centres both ranges on their bands at typical
-XFi di_p di_n cap_cmim w=13.8u l=13.8u   $ 0.285 pF
-XFq dq_p dq_n cap_cmim w=13.8u l=13.8u
+* Centres both ranges on their bands at typical on the extracted core, whose
+* wiring adds about 0.1 pF per tank that the schematic does not carry
+XFi di_p di_n cap_cmim w=10.1u l=10.1u   $ 0.155 pF
+XFq dq_p dq_n cap_cmim w=10.1u l=10.1u
 .ends tobquad_core

@@ -41,6 +41,11 @@ proc tobquad_tank::draw {} {
     erase *
     box values 0 0 0 0
 
+    # MIM SIZES
+    # as in the schematic; the extracted tank was re-centred on them
+    set fixed_side 10.1
+    set bank_side 14.8
+
     # FLOORPLAN
     set rppd_x 3.3
     set rppd_y 12.19
@@ -103,13 +108,16 @@ proc tobquad_tank::draw {} {
     # FIXED MIM
     # XFi sits on the axis. Its top plate joins the d_p metal6 and its bottom
     # plate runs on metal5 into the d_n varactor plate.
-    set mim [device cap_cmim w 13.8 l 13.8]
-    place XFi $mim $var_x 0
-    rect metal5 [expr {$var_x - 7.4}] -8.635 [expr {$var_x + 7.4}] -7.5
+    set fixed [device cap_cmim w $fixed_side l $fixed_side]
+    place XFi $fixed $var_x 0
+    set fixed_cover [expr {$fixed_side / 2.0 + 0.6}]
+    rect metal5 [expr {$var_x - 7.4}] -8.635 [expr {$var_x + 7.4}] [expr {-$fixed_cover + 0.6}]
 
     # RANGE BANK
-    place XCbp $mim $bank_x $bank_y
-    place XCbn $mim $bank_x [expr {-$bank_y}]
+    set bank [device cap_cmim w $bank_side l $bank_side]
+    set bank_cover [expr {$bank_side / 2.0 + 0.6}]
+    place XCbp $bank $bank_x $bank_y
+    place XCbn $bank $bank_x [expr {-$bank_y}]
 
     # Switch in 10u fingers, its gate at DC. Two halves of six fingers, with
     # their outer strips on opposite nodes, give b_p and b_n seven strips each.
@@ -168,10 +176,10 @@ proc tobquad_tank::draw {} {
     # TANK NODES ON METAL6
     # Every MIM is covered with 0.6 um to spare (MIM.e) before the covers and
     # the varactor plates join. d_n keeps the TM1 space to the XFi cover.
-    mirrored metal6 [expr {$bank_x - 7.5}] [expr {$bank_y - 7.5}] \
-        [expr {$bank_x + 7.5}] [expr {$bank_y + 7.5}]
-    mirrored metal6 [expr {$bank_x + 7.5}] 9.14 $east 14.6
-    rect metal6 [expr {$var_x - 7.5}] -7.5 [expr {$var_x + 7.5}] 9.14
+    mirrored metal6 [expr {$bank_x - $bank_cover}] [expr {$bank_y - $bank_cover}] \
+        [expr {$bank_x + $bank_cover}] [expr {$bank_y + $bank_cover}]
+    mirrored metal6 [expr {$bank_x + $bank_cover}] 9.14 $east 14.6
+    rect metal6 [expr {$var_x - $fixed_cover}] [expr {-$fixed_cover}] [expr {$var_x + $fixed_cover}] 9.14
 
     # SUBSTRATE
     # guard rings joined on metal1 under XFi, across the switch and to the returns
