@@ -63,6 +63,11 @@ while step < 7
     if tune_next < 0.1
       let tune_next = 0.1
     end
+
+    * A search pinned at a clamp would divide by zero next; the last run stays the record
+    if abs(tune_next - tune_now) < 1e-6
+      break
+    end
     let tune_prev = tune_now
     let tune_now = tune_next
   end

@@ -21,7 +21,9 @@ XB270 dq_n dq_p lo270_p lo270_n nb_buf en vdd vss tobquad_buf
 XBI iref band nb_core nb_buf vg sw swb vdd vss tobquad_bias
 
 * WIRE LOADS
-* Estimates for the routing between core, coils and buffers
+* Estimates for the routes outside the drawn core, about 0.06 fF/um of
+* 2.9 um TopMetal2. The S2 ends and tail taps leave the core on the side away
+* from the coil that drives them, so they run round it (300 um and 200 um).
 XWdip di_p vss cparasitic c=25f
 XWdin di_n vss cparasitic c=25f
 XWdqp dq_p vss cparasitic c=25f
@@ -30,12 +32,12 @@ XWgip gi_p vss cparasitic c=10f
 XWgin gi_n vss cparasitic c=10f
 XWgqp gq_p vss cparasitic c=10f
 XWgqn gq_n vss cparasitic c=10f
-XWsip si_p vss cparasitic c=10f
-XWsin si_n vss cparasitic c=10f
-XWsqp sq_p vss cparasitic c=10f
-XWsqn sq_n vss cparasitic c=10f
-XWti ti vss cparasitic c=5f
-XWtq tq vss cparasitic c=5f
+XWsip si_p vss cparasitic c=20f
+XWsin si_n vss cparasitic c=20f
+XWsqp sq_p vss cparasitic c=20f
+XWsqn sq_n vss cparasitic c=20f
+XWti ti vss cparasitic c=15f
+XWtq tq vss cparasitic c=15f
 XWvg vg vss cparasitic c=10f
 XWnbc nb_core vss cparasitic c=10f
 XWnbb nb_buf vss cparasitic c=10f

@@ -1,18 +1,20 @@
 .subckt tobquad_bias iref band nb_core nb_buf vg sw swb vdd vss
 
 * CORE REFERENCE
-* One 2u/1u unit takes iref; the core tails are 32 units each. The rppd and the
-* 1.3 pF of tail gates filter iref's noise below 15 MHz.
-XDIODE iref iref vss vss sg13_lv_nmos w=2u l=1u ng=1
+* One 9.6u/2u finger takes iref; each core tail is 240u of 10u/2u fingers.
+* The rppd and the 7.5 pF of tail gates put a pole near 2 MHz on iref's noise.
+XDIODE iref iref vss vss sg13_lv_nmos w=9.6u l=2u ng=1
 XFILTER iref nb_core vss rppd w=0.5u l=20u   $ 10 kohm
 
 * BUFFER REFERENCE
-* 100 uA through a PMOS mirror into a 4u/0.5u diode; the buffer tails are 20 of
-* them, with shorter L than the core units for headroom under the input pair
-XSINK pfeed nb_core vss vss sg13_lv_nmos w=2u l=1u ng=1
-XPDIODE pfeed pfeed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XPMIRROR nb_buf pfeed vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XBDIODE nb_buf nb_buf vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+* A copy of the core diode feeds 100 uA through a 1:1 PMOS mirror into a 20u/0.8u
+* diode, which stands on a replica of the buffers' en switch. The wide PMOS keeps
+* its Vsg low and so the sink's Vds near the core diode's.
+XSINK pfeed nb_core vss vss sg13_lv_nmos w=9.6u l=2u ng=1
+XPDIODE pfeed pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+XPMIRROR nb_buf pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+XBDIODE nb_buf nb_buf bsource vss sg13_lv_nmos w=20u l=0.8u ng=2
+XBSWITCH bsource vdd vss vss sg13_lv_nmos w=0.98u l=0.13u ng=1   $ not 16u/20: a narrow finger conducts less per um; sized for 2.0 mA tails
 
 * GATE BIAS
 * vdd through 2 kohm and 2 pF, 40 MHz corner; no DC flows into the gate windings

@@ -1,7 +1,7 @@
 .subckt tobquad_buf inp inn outp outn nb_buf en vdd vss
 
 * INPUT PAIR
-* 24u holds the tail node near 0.4 V at ss, 1.14 V; about 38 fF per input,
+* 24u holds the tail node near 0.35 V at ss, 1.14 V; about 40 fF per input,
 * counted in the tank
 XINP outn inp tail vss sg13_lv_nmos w=24u l=0.13u ng=20
 XINN outp inn tail vss sg13_lv_nmos w=24u l=0.13u ng=20
@@ -12,8 +12,11 @@ XLOADP vdd outn vss rsil w=1.5u l=31u
 XLOADN vdd outp vss rsil w=1.5u l=31u
 
 * TAIL
-* 20 times the bias reference (4u/0.5u, 2u fingers), switched by en in series
-* so that nb_buf stays biased and the buffers start with the core
-XEN tail en tail_low vss sg13_lv_nmos w=40u l=0.13u ng=20   $ 15 mV at 2 mA
-XTAIL tail_low nb_buf vss vss sg13_lv_nmos w=80u l=0.5u ng=40
+* Forty 10u/0.8u fingers, 20 times the bias block's 20u/0.8u diode: 2 mA. The en
+* switch sits below the tail, so nb_buf stays biased and the buffers start with the
+* core. Its 90 mV also degenerates the mirror (the diode stands on a replica of it),
+* which holds the tail within 4.5 % of the ratio while its Vds moves from 0.28 V at
+* slow to 0.5 V at fast.
+XTAIL tail nb_buf tail_low vss sg13_lv_nmos w=400u l=0.8u ng=40   $ 70 mV above Vdsat at ss, 1.14 V, 85 C
+XEN tail_low en vss vss sg13_lv_nmos w=16u l=0.13u ng=2   $ about 90 mV at 2 mA
 .ends tobquad_buf

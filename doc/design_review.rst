@@ -1,14 +1,19 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. The first
-round found DR1 to DR9 by working cases by hand. The second round (R1 to R4)
-came later, also from reading, and was checked here against the first
-transistor-level circuit. Each case is listed with the fix we made and the
-test or run that covers it. A run named "signoff" is ``signoff run
-signoff/tobquad.toml``; "sim BENCH CORNER" is ``make sim BENCH=... CORNER=...``;
-"make crossings" records its output in ``runs/crossings.md``. Every figure here
-is from the schematic with estimated wire loads.
+The plan was reviewed before and during the first circuit. The first round
+found DR1 to DR9 by working cases by hand. R1 to R4 came later, also from
+reading, and were checked against the first transistor-level circuit. After
+that circuit landed, the plan for layout and model was reviewed again (DR10 to
+DR14), partly from the landed circuit's operating point. Each case is listed
+with the fix we made and the test or run that covers it.
+
+A run named "signoff" is ``signoff run signoff/tobquad.toml``, which simulates
+the extracted core inside the schematic top; "signoff core" is ``signoff run
+signoff/tobquad_core.toml``; "make crossings" records its output in
+``runs/crossings.md``. DR1 to R3 were first closed on the schematic with
+estimated wire loads; since the core was drawn, the rows that cover them run on
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +115,51 @@ is from the schematic with estimated wire loads.
      - Rows required on extracted transistors were planned only in a
        schematic configuration.
      - serious
-     - Not built yet: the core is not drawn. Its analog configuration will run
-       tune, mismatch, startup and drive on the extracted core.
-     - pending: layout_core, extracted_rows
+     - The core is drawn (layout/tobquad_core.tcl). Its analog configuration
+       runs DRC, LVS and extraction, and the whole circuit's configuration
+       simulates every bench with the extracted core.
+     - signoff core; signoff (every row says "extracted")
+   * - DR10
+     - A model that switches its bank from sw and swb cannot see sw and swb
+       swapped in the bias, so the band-swap fault would not move the model
+       row.
+     - serious
+     - Not built yet: the model is the next piece of work. It will switch its
+       bank from the band pin.
+     - pending: tobquad:spec:model, fault_band_swapped
+   * - DR11
+     - A model fitted from drain C-V sweeps alone reads about 3 % high,
+       because the gate load through S1 and the Miller share of Cgd move the
+       frequency.
+     - serious
+     - Not built yet: the model is the next piece of work. It will carry the
+       gate and source charges and the gate-drain transcapacitance.
+     - pending: tobquad:spec:model
+   * - DR12
+     - Extracted devices lose the schematic's estimated overlap, while Magic
+       adds the wiring, so the tanks move away from their bands.
+     - serious
+     - Re-centred from frequency with dC = 2 C dF/F. The drawn wiring
+       outweighed the lost overlap: the extracted tanks first ran 4 to 9 %
+       low, so the fixed MIM went from 13.8 to 10.1 um and the bank MIMs from
+       13.8 to 14.8 um. At tt the extracted core then tunes 4.993 to 5.601 GHz
+       and 5.321 to 6.075 GHz.
+     - tune bench, every corner, extracted (signoff); make crossings
+   * - DR13
+     - The en switches dropped 0.24 V, so the tail mirrors ran in triode and
+       their currents followed headroom and supply, not iref.
+     - serious
+     - Core tails of eight 30u/2u units in 10u fingers under a 120u en switch,
+       25 times a 9.6u/2u reference (2.5 mA, set against the 1.6 V drain peak
+       at fast); buffer tails with the en switch below the mirror. Rows hold
+       each core tail and one buffer tail within 5 % of the mirror ratio at
+       every corner.
+     - tail_i, tail_q, tail_buf rows (signoff); headroom bench at slow and at
+       the crossings (make crossings)
+   * - DR14
+     - quad ran at vtune 0.6 V, below both bands, so the function, power and
+       device rows were judged off-band.
+     - minor
+     - quad runs each range at the vtune of its band centre at tt on the
+       extracted core (0.772 and 0.860 V for 5.25 and 5.79 GHz).
+     - quad bench, every corner (signoff)

@@ -72,6 +72,12 @@ def least_swing(table):
     return least(swings)
 
 
+def tail_ma(table, name):
+    t, current = table["time"], table[name]
+    with about(f"{table.path.name}: {name}"):
+        return time_mean(t, current) * 1e3
+
+
 # BENCHES
 
 def quad(folder, env):
@@ -83,6 +89,8 @@ def quad(folder, env):
         figures += [("lead_deg", lead(table)), ("f_ghz", tank_ghz(table)),
                     ("swing_mvpp", least_swing(table)), ("vpeak_v", vpeak),
                     ("vds_peak_v", vds_peak)]
+        figures += [(f"{name}_ma", tail_ma(table, name))
+                    for name in ("tail_i", "tail_q", "tail_buf")]
     t, idd = tables[0]["time"], tables[0]["idd"]
     with about(f"{tables[0].path.name}: idd"):
         figures.append(("idd_ma", time_mean(t, idd) * 1e3))

@@ -49,7 +49,10 @@ def core_columns(t, frequency_hz, tank_amplitude=0.6, lo_amplitude=0.3):
                "tank_i": tank_amplitude * np.sin(phase),
                "tank_q": tank_amplitude * np.sin(phase - np.pi / 2),
                "idd": 0.012 + 0.001 * np.sin(2 * phase),
-               "vtune": np.full_like(t, 0.6)}
+               "vtune": np.full_like(t, 0.6),
+               "tail_i": 2.7e-3 + 0.4e-3 * np.sin(2 * phase),
+               "tail_q": 2.6e-3 + 0.4e-3 * np.cos(2 * phase),
+               "tail_buf": 2.0e-3 + 0.8e-3 * np.abs(np.sin(phase)) - 0.8e-3 * 2 / np.pi}
     for core, tank in (("i", columns["tank_i"]), ("q", columns["tank_q"])):
         columns[f"d{core}_p"] = 0.9 + tank / 2
         columns[f"d{core}_n"] = 0.9 - tank / 2
@@ -319,17 +322,33 @@ def test_quad_bench(tmp_path):
     result = run_meas("quad", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    band = ["lead_deg", "f_ghz", "swing_mvpp", "vpeak_v", "vds_peak_v"]
+    band = ["lead_deg", "f_ghz", "swing_mvpp", "vpeak_v", "vds_peak_v", "tail_i_ma",
+            "tail_q_ma", "tail_buf_ma"]
     assert [name for name, _ in printed] == band * 2 + ["idd_ma"]
-    for values, f_ghz in ((printed[0:5], 5.25), (printed[5:10], 5.80)):
-        lead, f, swing, vpeak, vds_peak = (value for _, value in values)
+    for values, f_ghz in ((printed[0:8], 5.25), (printed[8:16], 5.80)):
+        lead, f, swing, vpeak, vds_peak, tail_i, tail_q, tail_buf = (value for _, value in values)
         assert lead == pytest.approx(90.0, abs=0.1)
         assert f == pytest.approx(f_ghz, rel=1e-3)
         assert swing == pytest.approx(600.0, rel=5e-3)
         # drains reach 0.9 + 0.3 V against ground; sources sit at 0.2 V
         assert vpeak == pytest.approx(1.2, abs=5e-3)
         assert vds_peak == pytest.approx(1.0, abs=5e-3)
-    assert printed[10][1] == pytest.approx(12.0, rel=2e-3)
+        # ripple at twice the carrier averages out over the window
+        assert tail_i == pytest.approx(2.7, rel=2e-3)
+        assert tail_q == pytest.approx(2.6, rel=2e-3)
+        assert tail_buf == pytest.approx(2.0, rel=2e-3)
+    assert printed[16][1] == pytest.approx(12.0, rel=2e-3)
+
+
+def test_quad_refuses_missing_tail_current(tmp_path):
+    t = sample_times()
+    for band, f_hz in (("b0", 5.25e9), ("b1", 5.80e9)):
+        columns = core_columns(t, f_hz)
+        del columns["tail_buf"]
+        write_wrdata(tmp_path / f"quad_{band}.txt", columns)
+    result = run_meas("quad", tmp_path)
+    assert_refused(result)
+    assert "tail_buf" in result.stderr
 
 
 def test_drive_bench(tmp_path):

@@ -1,21 +1,19 @@
 tobquad_buf: swing at 5.85 GHz into 60 fF per side, input capacitance, pole
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
 .include ../../cells/tobquad_buf.spice
+.include ../../cells/tobquad_bias.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 1.2
+* nb_buf from the bias block itself; the buffer has a supply of its own
+Vdd vdd 0 {vdd}
 Vsense vdd vdd_buf 0
-Iref vdd nb_buf 100u
-XBDIODE nb_buf nb_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+Iref vdd iref 100u
+Xbias iref 0 nb_core nb_buf vg sw swb vdd 0 tobquad_bias
 
 * TANK DRIVE
 * 0.5 V differential amplitude at DC = vdd, 50 ohm per side
-Vinp source_p 0 dc 1.2 ac 1 sin(1.2 0.25 5.85g)
-Vinn source_n 0 dc 1.2 ac 1 180 sin(1.2 0.25 5.85g 0 0 180)
+Vinp source_p 0 dc {vdd} ac 1 sin({vdd} 0.25 5.85g)
+Vinn source_n 0 dc {vdd} ac 1 180 sin({vdd} 0.25 5.85g 0 0 180)
 Rsourcep source_p inp 50
 Rsourcen source_n inn 50
 Xbuf inp inn outp outn nb_buf vdd vdd_buf 0 tobquad_buf
@@ -28,8 +26,10 @@ XLoadn outn 0 cap_cmim w=6.32u l=6.32u
 set num_threads=1
 op
 let tail_margin_v = @n.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xbuf.xtail.nsg13_lv_nmos[vdss]
-echo "tail_v = $&v(xbuf.tail_low)"
+let tail_ma = i(vsense)*1e3
+echo "tail_v = $&v(xbuf.tail)"
 echo "tail_margin_v = $&tail_margin_v"
+echo "tail_ma = $&tail_ma"
 
 ac dec 40 1g 100g
 let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))

@@ -11,3 +11,7 @@
   stepping. Use at least a few milliohm.
 - After several `reset`s the noise plots are numbered on (noise3, noise4); after
   `noise`, `setplot previous` reaches the spectral densities.
+- The sg13_lv devices are OSDI models, whose operating-point values such as
+  `@n.x1.nsg13_lv_nmos[ids]` are computed at an `op` only: saved in a transient
+  they come out as one constant. The quad bench reads the core tails from the S2
+  winding currents and the buffer tail from its load voltages instead.
