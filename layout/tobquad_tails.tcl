@@ -2,7 +2,10 @@
 # tobquad_tails_pins: list of {name layer x1 y1 x2 y2} in um, one landing per pin, all at the south edge.
 # tobquad_tails_nets: list of {name layer x1 y1 x2 y2} in um, one rectangle each on xti and xtq.
 
-namespace eval tobquad_tails {}
+source [file join [file dirname [file normalize [info script]]] gencell.tcl]
+namespace eval tobquad_tails {
+    namespace import ::gencell::*
+}
 
 # SIZES
 # units XTi1-8 and XTq1-8, en switches XEi and XEq, as in the schematic
@@ -12,29 +15,6 @@ set tobquad_tails::unit_ng 3
 set tobquad_tails::en_w 120
 set tobquad_tails::en_l 0.13
 set tobquad_tails::en_ng 12
-
-# Gencell names hash their parameters, so a device already made in this
-# session (by the top cell, say) is reused rather than drawn twice. A saved
-# parent read back from disk leaves its devices as empty cells with no
-# parameters, and those are drawn again.
-proc tobquad_tails::device {gencell args} {
-    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
-    set name ${gencell}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $name] == 0 || [cellname property $name parameters] eq ""} {
-        set name [magic::gencell_makecell sg13g2::$gencell {*}$args]
-    }
-    return $name
-}
-
-proc tobquad_tails::place {instance cell x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $instance
-}
-
-proc tobquad_tails::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 # a rectangle on the I side and its mirror on the Q side
 proc tobquad_tails::mirrored {layer x1 y1 x2 y2} {

@@ -2,29 +2,9 @@
 # tobquad_tank_pins: list of {name layer x1 y1 x2 y2} in um, one landing rectangle per pin:
 # d_p d_n on metal6 at the east edge; swb, sw, vss on metal2 and vtune on metal3 at the south edge.
 
-namespace eval tobquad_tank {}
-
-# Gencell names hash their parameters, so a device already made in this
-# session (by the top cell, say) is reused rather than drawn twice. A saved
-# parent read back from disk leaves its devices as empty cells with no
-# parameters, and those are drawn again.
-proc tobquad_tank::device {gencell args} {
-    set parameters [magic::gencell_defaults $gencell sg13g2 [dict create {*}$args]]
-    set name ${gencell}_[magic::get_gencell_hash $parameters]
-    if {[cellname list exists $name] == 0 || [cellname property $name parameters] eq ""} {
-        set name [magic::gencell_makecell sg13g2::$gencell {*}$args]
-    }
-    return $name
-}
-
-proc tobquad_tank::place {instance cell x y} {
-    getcell $cell child 0 0 parent $x $y
-    identify $instance
-}
-
-proc tobquad_tank::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
+source [file join [file dirname [file normalize [info script]]] gencell.tcl]
+namespace eval tobquad_tank {
+    namespace import ::gencell::*
 }
 
 # a rectangle on the p side and its mirror on the n side
