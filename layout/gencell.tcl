@@ -1,5 +1,5 @@
 namespace eval gencell {
-    namespace export device place rect
+    namespace export device place rect ports
 }
 
 # Gencell names hash their parameters, so a device already made in this
@@ -23,4 +23,15 @@ proc gencell::place {instance cell x y} {
 proc gencell::rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
+}
+
+# one labelled port a pin, numbered in list order
+proc gencell::ports {pins} {
+    set index 0
+    foreach pin $pins {
+        lassign $pin name layer x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make [incr index]
+    }
 }

@@ -217,13 +217,7 @@ proc tobquad_tails::draw {} {
         [list xtq metal4 [expr {-$strip0 + 0.45}] -1.0 [expr {-$strip0 + 1.15}] 1.0]]
     set pins [lmap pin $pins {lmap value $pin {snap $value}}]
     set nets [lmap net $nets {lmap value $net {snap $value}}]
-    set index 0
-    foreach pin $pins {
-        lassign $pin name layer x1 y1 x2 y2
-        box values $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make [incr index]
-    }
+    ports $pins
     foreach net $nets {
         lassign $net name layer x1 y1 x2 y2
         box values $x1 $y1 $x2 $y2

@@ -189,13 +189,7 @@ proc tobquad_tank::draw {} {
             expr {[string is double $value] ? round($value * 1000) / 1000.0 : $value}
         }
     }]
-    set index 0
-    foreach pin $pins {
-        lassign $pin name layer x1 y1 x2 y2
-        box values $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make [incr index]
-    }
+    ports $pins
     box values [expr {$bank_x - 1.0}] 5.0 [expr {$bank_x + 1.0}] 6.0
     label b_p c metal5
     box values [expr {$bank_x - 1.0}] -6.0 [expr {$bank_x + 1.0}] -5.0
