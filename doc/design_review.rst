@@ -28,8 +28,10 @@ the extracted core.
      - A fixed bank shrinks the low range's fractional tuning; a varactor sized
        for the high range left cover_low_top 15 MHz short at slow.
      - serious
-     - The varactor is sized for the low range, with 3 % margin at typical
-       (low 4.95 to 5.57 GHz, high 5.29 to 6.09 GHz at tt).
+     - The varactor is sized for the low range. On the extracted core,
+       after re-centring (DR12), tt tunes 4.990 to 5.597 GHz and 5.317 to
+       6.068 GHz, and the least margin at a locked corner is 1.6 % (low
+       bottom, fast).
      - tune bench, every corner (signoff); crossings (R2)
    * - DR2
      - lo180 and lo270 are lo0 and lo90 inverted, so a tank error reads +e, -e,
@@ -58,14 +60,17 @@ the extracted core.
      - At fixed current gm falls with temperature, so start-up is worst at ss,
        1.14 V, 85 C, not cold.
      - serious
-     - Pairs of 192 um in moderate inversion with gate winding ratio 0.63;
-       t90 is 5.1 ns at slow and 8.6 ns at ss, 1.14 V, 85 C.
+     - Pairs of 192 um in moderate inversion with gate winding ratio 0.63.
+       With the extracted core and the saturated tails, t90 is 3.4 ns at slow
+       and 4.6 ns at ss, 1.14 V, 85 C.
      - startup bench (signoff; make crossings, ss_hot_low)
    * - DR6
      - Matched tails need large gates, which slowed enable.
      - serious
-     - nb_core stays biased; en switches sit in series above the tails in the
-       core and the buffers. Each tail is eight repeated 8u/1u units.
+     - nb_core stays biased; en switches sit in series above the core tails
+       and below the buffer tails. Each core tail is eight repeated 30u/2u
+       units (480 um^2); the quadrature error is 1.02 deg at mean + 3 sigma
+       over 30 samples with the extracted core.
      - mismatch bench (30 samples), startup bench
    * - DR7
      - The plan's 2.0 V device limit was a breakdown, not a rating.
@@ -97,19 +102,21 @@ the extracted core.
      - At the crossings ff/wcs and ss/bcs the MIM and MOS shifts add, and no
        planned run covered them.
      - serious
-     - Held for the plan's margins. The tuning was widened to about 3 % each
-       side at tt. At ff/wcs and ss/bcs, -20 and 85 C, every coverage row is
-       met; the least margin is 0.4 % (5.371 GHz against 5.35 at ff, wcs,
-       -20 C). Block benches at the crossings are not run yet (pending).
-     - make crossings (runs/crossings.md); pending: crossings
+     - Held for the plan's margins. With the extracted core every coverage
+       row is met at ff/wcs and ss/bcs, -20 and 85 C; the least margin is
+       0.4 % (5.129 GHz against 5.15 at ss, bcs, 85 C). Headroom, the block
+       benches, order, drive and five mismatch samples run at the crossings
+       too; the buffer's output pole (a typical-corner budget of 12 GHz)
+       reads 10.5 to 10.8 GHz at the hot crossings, where drive is still met.
+     - make crossings (runs/crossings.md)
    * - R3
      - Tank swing set by current reaches 1.65 V on the drains at fast, and no
        row held the device limit.
      - serious
-     - Held for the plan. Each tail is 32 units of the 100 uA reference, and
-       the S2 network's loss keeps the swing down; project rows bind the device
-       voltages at every corner. The
-       largest is 1.58 V at fast, high range, top of tuning.
+     - Held for the plan. Each tail is 25 units of the 100 uA reference
+       (DR13), and the S2 network's loss keeps the swing down; project rows
+       bind the device voltages at every corner. The largest is 1.582 V at
+       fast, top of tuning, with the extracted core.
      - device_* rows (signoff)
    * - R4
      - Rows required on extracted transistors were planned only in a

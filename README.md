@@ -31,38 +31,68 @@ mixer.
 ## Results
 
 All figures below come from one whole run, `signoff run signoff/tobquad.toml`
-on 2026-12-23, whose table is kept in `runs/tobquad_signoff.md`. Every figure
-is from the schematic (transistors with estimated wire loads); none is from an
-extracted layout or from the model yet. Corners: tt (27 C, 1.2 V), slow (ss,
-wcs, -20 C, 1.14 V), fast (ff, bcs, 85 C, 1.26 V).
+on 2026-12-23, whose table is kept in `runs/tobquad_signoff.md`. Every bench of
+that run simulated the extracted core (`make layout`, Magic's capacitance
+extraction, one transistor instance a finger, pre_layout = 0) inside the
+schematic top, whose buffers, bias and transformers are not drawn. signoff
+marks each row "on the schematic" because of those undrawn blocks, so the
+Source column says "extracted core" for what was simulated; none is from the
+model yet. Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff,
+bcs, 85 C, 1.26 V).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.00 deg | tt | schematic |
-| function, every corner | 86 to 94 deg | 90.01 deg | slow | schematic |
-| cover_low_bottom | at most 5.15 GHz | 5.046 GHz | fast | schematic |
-| cover_low_top | at least 5.35 GHz | 5.413 GHz | slow | schematic |
-| cover_high_bottom | at most 5.725 GHz | 5.370 GHz | fast | schematic |
-| cover_high_top | at least 5.85 GHz | 5.953 GHz | slow | schematic |
-| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 1.93 deg | tt | schematic |
-| quadrature_stretch | +/-2 deg | 1.93 deg | tt | schematic |
-| startup_time | at most 10 ns | 5.13 ns | slow | schematic |
-| startup_order | 45 to 135 deg | 90.00 deg | tt | schematic |
-| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 493 mVpp | slow | schematic |
-| power, supply current | at most 20 mA | 13.19 mA | tt | schematic |
-| phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.9 dBc/Hz | slow | schematic (estimate) |
-| phase_noise_stretch | at most -112 dBc/Hz | -108.9 dBc/Hz, missed | slow | schematic (estimate) |
+| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.04 deg | tt | extracted core |
+| function, every corner | 86 to 94 deg | 90.05 deg | fast | extracted core |
+| cover_low_bottom | at most 5.15 GHz | 5.064 GHz | fast | extracted core |
+| cover_low_top | at least 5.35 GHz | 5.478 GHz | slow | extracted core |
+| cover_high_bottom | at most 5.725 GHz | 5.357 GHz | fast | extracted core |
+| cover_high_top | at least 5.85 GHz | 5.992 GHz | slow | extracted core |
+| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 1.02 deg | tt | extracted core |
+| quadrature_stretch | +/-2 deg | 1.02 deg | tt | extracted core |
+| startup_time | at most 10 ns | 3.44 ns | slow | extracted core |
+| startup_order | 45 to 135 deg | 90.03 deg | fast | extracted core |
+| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 716 mVpp | slow | extracted core |
+| power, supply current | at most 20 mA | 13.37 mA | tt | extracted core |
+| phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.75 dBc/Hz | slow | extracted core (estimate) |
+| phase_noise_stretch | at most -112 dBc/Hz | -108.75 dBc/Hz, missed | slow | extracted core (estimate) |
 | model, frequency against transistors | at most 0.5 % | not built | | pending |
-| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.27 to 91.49 deg | tt | schematic |
-| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.02 deg | slow | schematic |
-| order_tune (project), both ends of tuning | 86 to 94 deg | 90.00 deg | fast | schematic |
-| device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.584 V | fast | schematic |
-| device_vds (project), pair Vds | at most 1.5 V | 0.764 V | slow | schematic |
+| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.47 to 90.53 deg | tt | extracted core |
+| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.05 deg | slow | extracted core |
+| order_tune (project), both ends of tuning | 86 to 94 deg | 90.03 deg | fast | extracted core |
+| device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.582 V | fast | extracted core |
+| device_vds (project), pair Vds | at most 1.5 V | 0.734 V | slow | extracted core |
+| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.452 to 2.572 mA | slow, fast | extracted core |
+| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.936 to 2.087 mA | slow, fast | extracted core |
 
-The coverage and start-up rows were also run outside CI at the crossings where
-the MIM and MOS shifts add (ff/wcs and ss/bcs at -20 and 85 C) and at ss and ff,
-1.14 V, 85 C; every row was met, with the least margin 0.4 % on cover_low_top
-at ff/wcs/-20 C (`make crossings`, output kept in `runs/crossings.md`).
+The drawn core alone passes its own sign-off, `signoff run
+signoff/tobquad_core.toml` (SIGNOFF PASS on 2026-12-23): the kit's KLayout DRC
+finds no error, Magic and Netgen match 72 devices and 20 ports, and its row
+(lead at tt with the extracted core, 90.04 deg) is met. The planted open finger
+(`tests/faults/open_finger.patch`) fails LVS there, as it must. The core is
+220.4 x 98.5 um (21,698 um^2); its plot is `doc/plots/tobquad_core_layout.png`
+(`make layout-plot`).
+
+Every tail sits in saturation at the operating point: the core tail units keep
+0.160 V above Vdsat at slow and 0.099 V at ss, 1.14 V, 85 C, the buffer tails
+0.109 and 0.070 V (headroom bench, schematic, `make crossings`). The core tails
+carry 2.5 mA each, 25 times iref, below the first plan's 3.2 mA because the
+drain peak at fast reaches the 1.6 V row at about 2.75 mA.
+
+The crossings (ff/wcs and ss/bcs at -20 and 85 C; ss and ff at 1.14 V, 85 C)
+were run outside CI with the extracted core (`make crossings` on 2026-12-23);
+signoff's own output, misses included, is kept in `runs/crossings.md`.
+
+- Coverage is met at every crossing. The least margin is 0.4 % on the low
+  range's bottom at ss/bcs/85 C (5.129 GHz against 5.15).
+- t90 is 4.57 ns at ss, 1.14 V, 85 C, order holds 90.01 to 90.06 deg, and
+  drive is 729 to 820 mVpp at the three crossings where it runs.
+- Five mismatch samples at each ff/ss crossing give at most 0.87 deg at mean
+  + 3 sigma, with I leading in every sample.
+- Every tail keeps at least 69.7 mV above Vdsat (headroom bench, schematic).
+- The buffer's output pole reads 10.5 and 10.8 GHz at ss, 1.14 V, 85 C and
+  ff/wcs/85 C, against the plan's 12 GHz at typical (15.0 GHz there). These are
+  listed misses of that budget row; drive is met at the same crossings.
 
 The phase-noise figure is Leeson's equation in Lee and Hajimiri's form, with
 the loaded Q and Rp of the tank from `.ac`, the noise factor from `.noise` with
@@ -70,36 +100,34 @@ the loop opened at the gates, and the swing from a transient. ngspice has no
 periodic noise analysis, so it is an estimate and is reported as one. The
 mismatch rows run at the typical corner only.
 
-The longest transient is the pnoise bench's 20 ns record, which carries the
-open-loop copy beside the circuit: 27.9 s of CPU at tt. A 30 ns transient of the
-whole circuit alone took 23.3 s at slow. Both were read with ngspice's `rusage`
-on one thread, from the decks that `signoff sim` wrote. One whole CI run,
-`.ci/run` in a fresh clone with an empty HOME, took 212 s of wall time on this
-8-core machine, most of it the sign-off run (203 s for the spec check).
-
 ## Use
 
-The main job runs both ranges at mid tuning at the typical corner and prints
-frequency, lead of I over Q, swing and supply current:
+The main job runs each range at the vtune of its band centre (5.25 and
+5.79 GHz at tt) with the extracted core and prints frequency, lead of I over
+Q, swing, tail currents and supply current:
 
+    make layout
     make quad
 
 The measurement code's tests:
 
     make test
 
-`make sim BENCH=tune CORNER=slow` runs one bench at one corner, and `make
-signoff` runs every configuration as CI does.
+`make sim BENCH=tune CORNER=slow` runs one bench at one corner, `make signoff`
+runs every configuration as CI does, and `make crossings` runs the crossings.
+`make layout-plot` renders the core's layout into `doc/plots/`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run
-signoff/tobquad.toml` simulates every bench at every corner of the locked
-limits (`signoff/tobquad.limits.toml`, an equal copy of the locked file) and
-judges each row. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN
-means that everything that failed is on `signoff/pending`, which also lists the
-parts of the specification not built yet; CI prints it.
+with ngspice 45, Magic, Netgen, KLayout and the IHP SG13G2 kit under
+`PDK_ROOT`. `signoff run signoff/tobquad.toml` simulates every bench at every
+corner of the locked limits (`signoff/tobquad.limits.toml`, an equal copy of
+the locked file) with the extracted core, and judges each row. `signoff run
+signoff/tobquad_core.toml` runs DRC, LVS and extraction of the drawn core, its
+own row and the layout fault. Only SIGNOFF PASS, its last line, is signed off.
+SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which
+also lists the parts of the specification not built yet; CI prints it.
 
 ## Pins
 
@@ -116,15 +144,46 @@ parts of the specification not built yet; CI prints it.
 
 | Cell | Holds |
 |---|---|
-| `cells/tobquad_core.spice` | pairs I and Q (192u/0.13u), tails of eight repeated units with en switches, inversion-mode varactors, range bank, fixed MIM, S2 phase network (9.2 ohm rsil per S2 end, 1 pF across the sources) |
+| `cells/tobquad_core.spice` (drawn) | pairs I and Q (192u/0.13u in 12u fingers), tails of eight repeated 30u/2u units under 120u en switches, inversion-mode varactors (eight 10u/0.5u per node), range bank (0.33 pF MIMs, 120u switch), fixed 0.155 pF MIM, S2 phase network (9.2 ohm rsil per S2 end, 1 pF across the sources) |
 | `cells/tobquad_xfmr.spice` | trifilar transformer, lumped: primary 1.2 nH, gate winding 0.75 nH (k 0.8), source winding 0.2 nH (k 0.7), each two coupled halves, Q = 10 at 5.25 GHz |
-| `cells/tobquad_buf.spice` | CML stage: 24u input pair, 150 ohm rsil loads, 2 mA tail with an en switch |
-| `cells/tobquad_bias.spice` | iref diode and filter to nb_core, buffer reference through a PMOS mirror, vg filter, band inverters |
-| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated wire loads |
+| `cells/tobquad_buf.spice` | CML stage: 24u input pair, 150 ohm rsil loads, 2 mA tail of forty 10u/0.8u fingers above a 16u en switch |
+| `cells/tobquad_bias.spice` | 9.6u/2u iref diode and filter to nb_core, buffer reference through an 80u/2u PMOS mirror into a 20u/0.8u diode on a replica of the buffer's en switch, vg filter, band inverters |
+| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated loads of the routes outside the core |
 
 The buffers carry their own en switch, so nb_buf stays biased and the bias block
 has no en pin. No block has a feedback amplifier or a self-biased loop: every
 current is mirrored from iref.
+
+## Layout
+
+`layout/tobquad_core.tcl` draws the core in Magic from the kit's device
+generators, with wires and vias placed by the script. It sources
+`layout/tobquad_tank.tcl` (one tank: varactors, bank and fixed MIM, placed for I
+and mirrored for Q) and `layout/tobquad_tails.tcl` (the sixteen tail units in
+one common-centroid array with dummies, and both en switches).
+`layout/extblock.py` adds the EXTBlock layer over the rppd bodies, which Magic
+does not write. `make layout` builds `build/layout/tobquad_core.gds` from
+source; CI builds it before sign-off.
+
+- The I and Q halves are mirror images about the vertical axis, and p and n
+  mirror about the horizontal axis inside each half. Each drain node carries
+  the same wiring: 29.2 um of Metal3, 19.7 um of TopMetal1 and 44.1 um of
+  TopMetal2 to its tank, about 122 fF in all.
+- Each pair row holds eight 4-finger segments, p and n alternating, with a
+  dummy at each end.
+- The tail units form two tails in four rows (AABB, BBAA) with a dummy unit at
+  each row end.
+- The RF ports (drains, gates, S2 ends) leave on TopMetal2 at the west (I) and
+  east (Q) edges; ti and tq on TopMetal2 and the control ports on Metal3 at the
+  south edge.
+
+The extracted core holds 256 transistor instances (32 of them dummies), against
+56 in the schematic. One 30 ns transient of the whole circuit with the
+extracted core takes 68.3 s of CPU at tt, over the 60 s budget (see
+`doc/notes/extracted-transient-time.md`), read with
+ngspice's `rusage` on one thread from the quad deck that the record run wrote.
+The record run itself took 13 min 13 s of wall time and 4,084 s of CPU on
+8 cores (`/usr/bin/time`).
 
 ## Benches
 
@@ -135,17 +194,19 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 
 | Bench | Runs | Prints |
 |---|---|---|
-| quad | both ranges at vtune 0.6 V | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, idd_ma |
+| quad | each range at the vtune of its band centre at tt on the extracted core (0.772 and 0.860 V) | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, tail_i_ma, tail_q_ma, tail_buf_ma, idd_ma |
 | tune | vtune 0.1 and 1.1 V in each range | f_low_min/max_ghz, f_high_min/max_ghz, lead_deg, vpeak_v, vds_peak_v |
 | order | wrong sense at full swing in each range, band change at 12 ns, en low 2 ns at 10 ns, enable from a 10:1 wrong-sense seed | lead_deg |
-| mismatch | one mismatch sample at vtune 0.775 V (5.25 GHz at tt, from the pnoise search on the schematic) | err_deg, lead_deg |
+| mismatch | one mismatch sample at vtune 0.772 V (5.25 GHz at tt on the extracted core) | err_deg, lead_deg |
 | startup | en rising at 0.5 ns in each range, vtune 0.1 V | t90_ns, lead_deg |
 | drive | secant search on vtune for 5.85 GHz in the high range | swing_mvpp, f_ghz |
 | pnoise | search for 5.25 GHz, then `.ac` and `.noise` on an open-loop copy | pn_1mhz_dbc, ql, rp_ohm, noise_factor, amp_v |
 
-`benches/blocks/` holds the buffer and bias block benches (`make blocks`).
+`benches/blocks/` holds the buffer and bias block benches and `benches/headroom.sp` reads every tail's Vds - Vdsat at the operating point of the whole circuit. They run through `benches/crossings.toml` (`make blocks`, `make crossings`); headroom probes the core's devices, so it runs on the schematic.
+
+The core tails are read from the S2 winding currents and the buffer tail from its output levels, since the sg13_lv models report no current in a transient and the extracted core's devices cannot be probed.
 
 ## Packages
 
-CI installs numpy and pytest from the Python registry. ngspice, the kit and
-`signoff` come with the machine.
+CI installs numpy, pytest and klayout (the GDS step) from the Python registry.
+ngspice, Magic, Netgen, KLayout, the kit and `signoff` come with the machine.
