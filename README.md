@@ -183,7 +183,10 @@ extracted core takes 68.3 s of CPU at tt, over the 60 s budget (see
 `doc/notes/extracted-transient-time.md`), read with
 ngspice's `rusage` on one thread from the quad deck that the record run wrote.
 The record run itself took 13 min 13 s of wall time and 4,084 s of CPU on
-8 cores (`/usr/bin/time`).
+8 cores (`/usr/bin/time`). One whole CI run, `.ci/run` in a fresh clone with an
+empty HOME on 2026-12-23, took 13 min 1 s of wall time on this 8-core machine
+(3,933 s of CPU): 42 tests passed, SIGNOFF OPEN for `tobquad` (only the model
+row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`.
 
 ## Benches
 
