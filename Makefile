@@ -5,7 +5,7 @@ BENCH := quad
 PDK := ihp-sg13g2
 export PDK
 
-.PHONY: test quad sim signoff blocks record crossings clean
+.PHONY: test quad sim signoff blocks record crossings clean layout layout-plot
 
 # Measurement code against signals with known answers
 test:
@@ -36,7 +36,6 @@ record:
 	python3 tools/record_run.py build/signoff/tobquad/spec/table.md runs/tobquad_signoff.md
 
 # Core layout: Magic draws it in an empty folder, then EXTBlock goes over the rppd bodies
-.PHONY: layout layout-plot
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
 layout:

@@ -168,7 +168,9 @@ source; CI builds it before sign-off.
 - The I and Q halves are mirror images about the vertical axis, and p and n
   mirror about the horizontal axis inside each half. Each drain node carries
   the same wiring: 29.2 um of Metal3, 19.7 um of TopMetal1 and 44.1 um of
-  TopMetal2 to its tank, about 122 fF in all.
+  TopMetal2 to its tank (printed by `make layout`), about 122 fF in all with
+  the tank's own plates (`signoff extract signoff/tobquad_core.toml
+  tobquad_core`, extracted, before re-centring).
 - Each pair row holds eight 4-finger segments, p and n alternating, with a
   dummy at each end.
 - The tail units form two tails in four rows (AABB, BBAA) with a dummy unit at
@@ -178,7 +180,7 @@ source; CI builds it before sign-off.
   south edge.
 
 The extracted core holds 256 transistor instances (32 of them dummies), against
-56 in the schematic. One 30 ns transient of the whole circuit with the
+56 in the schematic (the record run's netlist). One 30 ns transient of the whole circuit with the
 extracted core takes 68.3 s of CPU at tt, over the 60 s budget (see
 `doc/notes/extracted-transient-time.md`), read with
 ngspice's `rusage` on one thread from the quad deck that the record run wrote.

@@ -19,7 +19,8 @@ Fix: re-centred from frequency as dC = 2 C dF/F. The fixed MIM went from
 13.8 um to 10.1 um square (0.155 pF), taking about 125 fF from both ranges, and
 the bank MIMs from 13.8 um to 14.8 um, giving the low range about 18 fF of it
 back. A schematic copy with those sizes moved by the predicted amount within
-5 %. The extracted core then tuned 4.993 to 5.601 GHz and 5.321 to 6.075 GHz at
+5 %. The larger bank cover first came 1.51 um from the fixed MIM's cover
+(TM1.b asks 1.64 um); the fixed MIM's cover now follows its own smaller size. The extracted core then tuned 4.993 to 5.601 GHz and 5.321 to 6.075 GHz at
 tt, within 0.2 % of the prediction.
 
 Runs: `signoff sim` of the tune bench at tt, on the schematic and on the
