@@ -3,9 +3,11 @@ CONFIG := signoff/tobquad.toml
 CORNER := tt
 BENCH := quad
 PDK := ihp-sg13g2
+LAYOUT_CELLS := tobquad_core tobquad_buf tobquad_bias
 export PDK
 
-.PHONY: test quad sim signoff blocks record crossings clean layout layout-plot
+.PHONY: test quad sim signoff blocks record crossings clean layout layout-plot \
+  $(addprefix layout-,$(LAYOUT_CELLS))
 
 # Measurement code against signals with known answers
 test:
@@ -35,18 +37,21 @@ blocks:
 record:
 	python3 tools/record_run.py build/signoff/tobquad/spec/table.md runs/tobquad_signoff.md
 
-# Core layout: Magic draws it in an empty folder, then EXTBlock goes over the rppd bodies
+# Layout: Magic draws each cell in an empty folder, then EXTBlock goes over the
+# rppd bodies. make layout-CELL builds one of them.
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
-layout:
-	rm -rf build/layout/magic build/layout/tobquad_core.gds
-	mkdir -p build/layout/magic
-	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../../layout/tobquad_core.tcl < /dev/null > magic.log 2>&1
-	@grep '^tobquad_core:' build/layout/magic/magic.log
-	test -s build/layout/magic/tobquad_core.gds
-	cp build/layout/magic/tobquad_core.gds build/layout/tobquad_core.gds
-	$(PYTHON_EXE) layout/extblock.py build/layout/tobquad_core.gds
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+
+$(addprefix layout-,$(LAYOUT_CELLS)): layout-%:
+	rm -rf build/layout/magic_$* build/layout/$*.gds
+	mkdir -p build/layout/magic_$*
+	cd build/layout/magic_$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	@grep '^$*:' build/layout/magic_$*/magic.log
+	test -s build/layout/magic_$*/$*.gds
+	cp build/layout/magic_$*/$*.gds build/layout/$*.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*.gds
 
 layout-plot:
 	klayout -zz -r tools/render_layout.py -rd gds=build/layout/tobquad_core.gds \

@@ -11,10 +11,10 @@ XFILTER iref nb_core vss rppd w=0.5u l=20u   $ 10 kohm
 * diode, which stands on a replica of the buffers' en switch. The wide PMOS keeps
 * its Vsg low and so the sink's Vds near the core diode's.
 XSINK pfeed nb_core vss vss sg13_lv_nmos w=9.6u l=2u ng=1
-XPDIODE pfeed pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=8
-XPMIRROR nb_buf pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=8
-XBDIODE nb_buf nb_buf bsource vss sg13_lv_nmos w=20u l=0.8u ng=2
-XBSWITCH bsource vdd vss vss sg13_lv_nmos w=0.98u l=0.13u ng=1   $ not 16u/20: a narrow finger conducts less per um; sized for 2.0 mA tails
+XPDIODE pfeed pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=4
+XPMIRROR nb_buf pfeed vdd vdd sg13_lv_pmos w=80u l=2u ng=4
+XBDIODE nb_buf nb_buf bsource vss sg13_lv_nmos w=20u l=0.8u ng=1   $ one finger as wide as each tail finger
+XBSWITCH bsource vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ not 16u/20: a narrow finger conducts less per um; sized for 2.0 mA tails
 
 * GATE BIAS
 * vdd through 2 kohm and 2 pF, 40 MHz corner; no DC flows into the gate windings
@@ -23,8 +23,8 @@ XVGC vg vss cap_cmim w=36.5u l=36.5u
 
 * BAND INVERTERS
 * band = 0: sw high, bank on. sw drives 0.5 pF of bank switch gates.
-XSWN sw band vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XSWP sw band vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
+XSWN sw band vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XSWP sw band vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XSWBN swb sw vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSWBP swb sw vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends tobquad_bias

@@ -2,9 +2,10 @@
 
 * INPUT PAIR
 * 24u holds the tail node near 0.35 V at ss, 1.14 V; about 40 fF per input,
-* counted in the tank
-XINP outn inp tail vss sg13_lv_nmos w=24u l=0.13u ng=20
-XINN outp inn tail vss sg13_lv_nmos w=24u l=0.13u ng=20
+* counted in the tank. 6u fingers keep the gate resistance near 30 ohm, which
+* loads each tank node with about 20 kohm at 5.25 GHz.
+XINP outn inp tail vss sg13_lv_nmos w=24u l=0.13u ng=4
+XINN outp inn tail vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * LOADS
 * 150 ohm: 600 mVpp at 2 mA, pole near 14 GHz with 60 fF; 1.5u carries 3 mA
@@ -12,11 +13,11 @@ XLOADP vdd outn vss rsil w=1.5u l=31u
 XLOADN vdd outp vss rsil w=1.5u l=31u
 
 * TAIL
-* Forty 10u/0.8u fingers, 20 times the bias block's 20u/0.8u diode: 2 mA. The en
+* Twenty 20u/0.8u fingers, 20 times the bias block's 20u/0.8u diode: 2 mA. The en
 * switch sits below the tail, so nb_buf stays biased and the buffers start with the
 * core. Its 90 mV also degenerates the mirror (the diode stands on a replica of it),
 * which holds the tail within 4.5 % of the ratio while its Vds moves from 0.28 V at
 * slow to 0.5 V at fast.
-XTAIL tail nb_buf tail_low vss sg13_lv_nmos w=400u l=0.8u ng=40   $ 70 mV above Vdsat at ss, 1.14 V, 85 C
+XTAIL tail nb_buf tail_low vss sg13_lv_nmos w=400u l=0.8u ng=20   $ 70 mV above Vdsat at ss, 1.14 V, 85 C
 XEN tail_low en vss vss sg13_lv_nmos w=16u l=0.13u ng=2   $ about 90 mV at 2 mA
 .ends tobquad_buf

@@ -18,7 +18,7 @@ XLsw sw 0 cap_cmim w=18.3u l=18.3u
 
 * BUFFER TAIL
 * One buffer's tail and en switch, drain held at 0.35 V
-XMtail tail_dummy nb_buf tail_source 0 sg13_lv_nmos w=400u l=0.8u ng=40
+XMtail tail_dummy nb_buf tail_source 0 sg13_lv_nmos w=400u l=0.8u ng=20
 XMen tail_source vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
 Vtail tail_dummy 0 0.35
 Vhalf half 0 {vdd/2}

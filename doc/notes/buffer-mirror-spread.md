@@ -21,3 +21,10 @@ switch's 8 um fingers.
 
 Runs: `signoff sim signoff/tobquad.toml quad --corner tt|slow|fast` and
 `signoff sim benches/crossings.toml headroom --corner ss_hot_low`, schematic.
+
+Later, for the drawn buffers, the tail went to twenty 20u/0.8u fingers and the
+buffer diode to one 20u finger, so that the extracted netlist holds fewer
+instances, and the input pair to 6u fingers. The tail node rose by 35 mV and
+the tail current by about 1 %, to 2.095 mA at fast in oscillation. A 1 um
+replica switch brings it back: 1.93 mA at slow and 2.08 mA at fast, from the
+same quad runs with the extracted core.
