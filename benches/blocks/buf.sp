@@ -25,10 +25,7 @@ XLoadn outn 0 cap_cmim w=6.32u l=6.32u
 .control
 set num_threads=1
 op
-let tail_margin_v = @n.xbuf.xtail.nsg13_lv_nmos[vds] - @n.xbuf.xtail.nsg13_lv_nmos[vdss]
 let tail_ma = i(vsense)*1e3
-echo "tail_v = $&v(xbuf.tail)"
-echo "tail_margin_v = $&tail_margin_v"
 echo "tail_ma = $&tail_ma"
 
 ac dec 40 1g 100g
