@@ -2,8 +2,8 @@ tobquad quad: four phases in both ranges, each at the centre of its band
 .include ../cells/tobquad.spice
 
 * BAND CENTRES
-* vtune of 5.25 GHz (band 0) and 5.79 GHz (band 1) at tt on the extracted core
-.param tune_b0=0.772 tune_b1=0.860
+* vtune of 5.25 GHz (band 0) and 5.79 GHz (band 1) at tt, extracted core, buffers and bias
+.param tune_b0=0.788 tune_b1=0.883
 
 .param band_level=0 band_to=0 band_at=1 tune_level=tune_b0
 + en_start=1 en_at=0.1n off_at=1 off_for=2n
