@@ -1,6 +1,6 @@
 tobquad mismatch: quadrature error near 5.25 GHz, one mismatch sample a run
 .include ../cells/tobquad.spice
-.param band_level=0 band_to=0 band_at=1 tune_level=0.772
+.param band_level=0 band_to=0 band_at=1 tune_level=0.788
 + en_start=1 en_at=0.1n off_at=1 off_for=2n
 .include tobquad_pins.inc
 
