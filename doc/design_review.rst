@@ -9,11 +9,11 @@ DR14), partly from the landed circuit's operating point. Each case is listed
 with the fix we made and the test or run that covers it.
 
 A run named "signoff" is ``signoff run signoff/tobquad.toml``, which simulates
-the extracted core inside the schematic top; "signoff core" is ``signoff run
+the extracted core, buffers and bias inside the schematic top; "signoff core" is ``signoff run
 signoff/tobquad_core.toml``; "make crossings" records its output in
 ``runs/crossings.md``. DR1 to R3 were first closed on the schematic with
-estimated wire loads; since the core was drawn, the rows that cover them run on
-the extracted core.
+estimated wire loads; since the cells were drawn, the rows that cover them run
+on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,8 @@ the extracted core.
        for the high range left cover_low_top 15 MHz short at slow.
      - serious
      - The varactor is sized for the low range. On the extracted core,
-       after re-centring (DR12), tt tunes 4.990 to 5.597 GHz and 5.317 to
-       6.068 GHz, and the least margin at a locked corner is 1.6 % (low
-       bottom, fast).
+       after re-centring (DR12) and with the buffers and bias drawn, the least
+       margin at a locked corner is 1.9 % (high top, slow, 5.961 GHz).
      - tune bench, every corner (signoff); crossings (R2)
    * - DR2
      - lo180 and lo270 are lo0 and lo90 inverted, so a tank error reads +e, -e,
@@ -61,7 +60,7 @@ the extracted core.
        1.14 V, 85 C, not cold.
      - serious
      - Pairs of 192 um in moderate inversion with gate winding ratio 0.63.
-       With the extracted core and the saturated tails, t90 is 3.4 ns at slow
+       With the extracted cells and the saturated tails, t90 is 3.4 ns at slow
        and 4.6 ns at ss, 1.14 V, 85 C.
      - startup bench (signoff; make crossings, ss_hot_low)
    * - DR6
@@ -69,8 +68,8 @@ the extracted core.
      - serious
      - nb_core stays biased; en switches sit in series above the core tails
        and below the buffer tails. Each core tail is eight repeated 30u/2u
-       units (480 um^2); the quadrature error is 1.02 deg at mean + 3 sigma
-       over 30 samples with the extracted core.
+       units (480 um^2); the quadrature error is 0.76 deg at mean + 3 sigma
+       over 30 samples with the extracted cells.
      - mismatch bench (30 samples), startup bench
    * - DR7
      - The plan's 2.0 V device limit was a breakdown, not a rating.
@@ -115,17 +114,20 @@ the extracted core.
      - serious
      - Held for the plan. Each tail is 25 units of the 100 uA reference
        (DR13), and the S2 network's loss keeps the swing down; project rows
-       bind the device voltages at every corner. The largest is 1.582 V at
-       fast, top of tuning, with the extracted core.
+       bind the device voltages at every corner. The largest is 1.575 V at
+       fast, top of tuning, with the extracted cells.
      - device_* rows (signoff)
    * - R4
      - Rows required on extracted transistors were planned only in a
        schematic configuration.
      - serious
-     - The core is drawn (layout/tobquad_core.tcl). Its analog configuration
-       runs DRC, LVS and extraction, and the whole circuit's configuration
-       simulates every bench with the extracted core.
-     - signoff core; signoff (every row says "extracted")
+     - The core, buffer and bias cell are drawn (layout/). Each has an analog
+       configuration that runs DRC, LVS, extraction and one row; the whole
+       circuit's configuration simulates every bench with all three extracted,
+       and signoff judges every row on the extracted netlists. The
+       transformers are lumped models with no layout.
+     - signoff core, signoff/tobquad_buf.toml, signoff/tobquad_bias.toml;
+       signoff
    * - DR10
      - A model that switches its bank from sw and swb cannot see sw and swb
        swapped in the bias, so the band-swap fault would not move the model
@@ -158,7 +160,8 @@ the extracted core.
      - serious
      - Core tails of eight 30u/2u units in 10u fingers under a 120u en switch,
        25 times a 9.6u/2u reference (2.5 mA, set against the 1.6 V drain peak
-       at fast); buffer tails with the en switch below the mirror. Rows hold
+       at fast); buffer tails of twenty 20u/0.8u fingers with the en switch
+       below the mirror and a 1 um replica under its diode. Rows hold
        each core tail and one buffer tail within 5 % of the mirror ratio at
        every corner.
      - tail_i, tail_q, tail_buf rows (signoff); headroom bench at slow and at
@@ -167,6 +170,6 @@ the extracted core.
      - quad ran at vtune 0.6 V, below both bands, so the function, power and
        device rows were judged off-band.
      - minor
-     - quad runs each range at the vtune of its band centre at tt on the
-       extracted core (0.772 and 0.860 V for 5.25 and 5.79 GHz).
+     - quad runs each range at the vtune of its band centre at tt with the
+       drawn cells extracted (0.788 and 0.883 V for 5.25 and 5.79 GHz).
      - quad bench, every corner (signoff)

@@ -32,46 +32,52 @@ mixer.
 
 All figures below come from one whole run, `signoff run signoff/tobquad.toml`
 on 2026-12-23, whose table is kept in `runs/tobquad_signoff.md`. Every bench of
-that run simulated the extracted core (`make layout`, Magic's capacitance
-extraction, one transistor instance a finger, pre_layout = 0) inside the
-schematic top, whose buffers, bias and transformers are not drawn. signoff
-marks each row "on the schematic" because of those undrawn blocks, so the
-Source column says "extracted core" for what was simulated; none is from the
-model yet. Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff,
-bcs, 85 C, 1.26 V).
+that run simulated the drawn core, buffers and bias as extracted (`make
+layout`, Magic's capacitance extraction, one transistor instance a finger,
+pre_layout = 0) inside the schematic top, with the transformers as lumped
+models and estimated loads on the routes between the cells; signoff marks
+every row as met on the extracted netlists. None is from the model yet.
+Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs,
+85 C, 1.26 V).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.04 deg | tt | extracted core |
-| function, every corner | 86 to 94 deg | 90.05 deg | fast | extracted core |
-| cover_low_bottom | at most 5.15 GHz | 5.064 GHz | fast | extracted core |
-| cover_low_top | at least 5.35 GHz | 5.478 GHz | slow | extracted core |
-| cover_high_bottom | at most 5.725 GHz | 5.357 GHz | fast | extracted core |
-| cover_high_top | at least 5.85 GHz | 5.992 GHz | slow | extracted core |
-| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 1.02 deg | tt | extracted core |
-| quadrature_stretch | +/-2 deg | 1.02 deg | tt | extracted core |
-| startup_time | at most 10 ns | 3.44 ns | slow | extracted core |
-| startup_order | 45 to 135 deg | 90.03 deg | fast | extracted core |
-| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 716 mVpp | slow | extracted core |
-| power, supply current | at most 20 mA | 13.37 mA | tt | extracted core |
-| phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.75 dBc/Hz | slow | extracted core (estimate) |
-| phase_noise_stretch | at most -112 dBc/Hz | -108.75 dBc/Hz, missed | slow | extracted core (estimate) |
+| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.04 deg | tt | extracted |
+| function, every corner | 86 to 94 deg | 90.05 deg | fast | extracted |
+| cover_low_bottom | at most 5.15 GHz | 5.047 GHz | fast | extracted |
+| cover_low_top | at least 5.35 GHz | 5.454 GHz | slow | extracted |
+| cover_high_bottom | at most 5.725 GHz | 5.337 GHz | fast | extracted |
+| cover_high_top | at least 5.85 GHz | 5.961 GHz | slow | extracted |
+| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 0.76 deg | tt | extracted |
+| quadrature_stretch | +/-2 deg | 0.76 deg | tt | extracted |
+| startup_time | at most 10 ns | 3.44 ns | slow | extracted |
+| startup_order | 45 to 135 deg | 90.03 deg | tt | extracted |
+| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 739 mVpp | slow | extracted |
+| power, supply current | at most 20 mA | 13.37 mA | tt | extracted |
+| phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.67 dBc/Hz | slow | extracted (estimate) |
+| phase_noise_stretch | at most -112 dBc/Hz | -108.67 dBc/Hz, missed | slow | extracted (estimate) |
 | model, frequency against transistors | at most 0.5 % | not built | | pending |
-| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.47 to 90.53 deg | tt | extracted core |
-| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.05 deg | slow | extracted core |
-| order_tune (project), both ends of tuning | 86 to 94 deg | 90.03 deg | fast | extracted core |
-| device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.582 V | fast | extracted core |
-| device_vds (project), pair Vds | at most 1.5 V | 0.734 V | slow | extracted core |
-| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.452 to 2.572 mA | slow, fast | extracted core |
-| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.936 to 2.087 mA | slow, fast | extracted core |
+| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.56 to 90.47 deg | tt | extracted |
+| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.05 deg | slow | extracted |
+| order_tune (project), both ends of tuning | 86 to 94 deg | 90.03 deg | fast | extracted |
+| device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.575 V | fast | extracted |
+| device_vds (project), pair Vds | at most 1.5 V | 0.731 V | slow | extracted |
+| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.454 to 2.571 mA | slow, fast | extracted |
+| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.934 to 2.080 mA | slow, fast | extracted |
 
-The drawn core alone passes its own sign-off, `signoff run
-signoff/tobquad_core.toml` (SIGNOFF PASS on 2026-12-23): the kit's KLayout DRC
-finds no error, Magic and Netgen match 72 devices and 20 ports, and its row
-(lead at tt with the extracted core, 90.04 deg) is met. The planted open finger
-(`tests/faults/open_finger.patch`) fails LVS there, as it must. The core is
-220.4 x 98.5 um (21,698 um^2); its plot is `doc/plots/tobquad_core_layout.png`
-(`make layout-plot`).
+Each drawn cell also passes its own sign-off (SIGNOFF PASS on 2026-12-23): the
+kit's KLayout DRC finds no error, Magic and Netgen match the schematic, and
+the cell's own row is met on its extraction.
+
+| Configuration | Cell size | Row at tt, extracted |
+|---|---|---|
+| `signoff/tobquad_core.toml` | 220.4 x 98.5 um | lead 90.04 deg (quad, whole circuit) |
+| `signoff/tobquad_buf.toml` | 41.4 x 32.6 um | swing 686 mVpp, output pole 12.95 GHz (buf bench) |
+| `signoff/tobquad_bias.toml` | 71.0 x 41.3 um | buffer tail 1.911 mA with its drain at 0.35 V (bias bench) |
+
+The planted open finger (`tests/faults/open_finger.patch`) fails LVS in the
+core's configuration, as it must. The core's plot is
+`doc/plots/tobquad_core_layout.png` (`make layout-plot`).
 
 Every tail sits in saturation at the operating point: the core tail units keep
 0.160 V above Vdsat at slow and 0.099 V at ss, 1.14 V, 85 C, the buffer tails
@@ -103,7 +109,7 @@ mismatch rows run at the typical corner only.
 ## Use
 
 The main job runs each range at the vtune of its band centre (5.25 and
-5.79 GHz at tt) with the extracted core and prints frequency, lead of I over
+5.79 GHz at tt) with the drawn cells extracted and prints frequency, lead of I over
 Q, swing, tail currents and supply current:
 
     make layout
@@ -123,9 +129,10 @@ The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45, Magic, Netgen, KLayout and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run signoff/tobquad.toml` simulates every bench at every
 corner of the locked limits (`signoff/tobquad.limits.toml`, an equal copy of
-the locked file) with the extracted core, and judges each row. `signoff run
-signoff/tobquad_core.toml` runs DRC, LVS and extraction of the drawn core, its
-own row and the layout fault. Only SIGNOFF PASS, its last line, is signed off.
+the locked file) with the drawn cells extracted, and judges each row. `signoff
+run signoff/tobquad_core.toml`, `signoff/tobquad_buf.toml` and
+`signoff/tobquad_bias.toml` run DRC, LVS and extraction of each drawn cell and
+its own row; the core's also runs the layout fault. Only SIGNOFF PASS, its last line, is signed off.
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which
 also lists the parts of the specification not built yet; CI prints it.
 
@@ -145,10 +152,10 @@ also lists the parts of the specification not built yet; CI prints it.
 | Cell | Holds |
 |---|---|
 | `cells/tobquad_core.spice` (drawn) | pairs I and Q (192u/0.13u in 12u fingers), tails of eight repeated 30u/2u units under 120u en switches, inversion-mode varactors (eight 10u/0.5u per node), range bank (0.33 pF MIMs, 120u switch), fixed 0.155 pF MIM, S2 phase network (9.2 ohm rsil per S2 end, 1 pF across the sources) |
-| `cells/tobquad_xfmr.spice` | trifilar transformer, lumped: primary 1.2 nH, gate winding 0.75 nH (k 0.8), source winding 0.2 nH (k 0.7), each two coupled halves, Q = 10 at 5.25 GHz |
-| `cells/tobquad_buf.spice` | CML stage: 24u input pair, 150 ohm rsil loads, 2 mA tail of forty 10u/0.8u fingers above a 16u en switch |
-| `cells/tobquad_bias.spice` | 9.6u/2u iref diode and filter to nb_core, buffer reference through an 80u/2u PMOS mirror into a 20u/0.8u diode on a replica of the buffer's en switch, vg filter, band inverters |
-| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated loads of the routes outside the core |
+| `cells/tobquad_xfmr.spice` (model) | trifilar transformer, lumped: primary 1.2 nH, gate winding 0.75 nH (k 0.8), source winding 0.2 nH (k 0.7), each two coupled halves, Q = 10 at 5.25 GHz |
+| `cells/tobquad_buf.spice` (drawn) | CML stage: 24u input pair in 6u fingers, 150 ohm rsil loads, 2 mA tail of twenty 20u/0.8u fingers above a 16u en switch |
+| `cells/tobquad_bias.spice` (drawn) | 9.6u/2u iref diode and filter to nb_core, buffer reference through an 80u/2u PMOS mirror into a 20u/0.8u diode on a replica of the buffer's en switch, vg filter, band inverters |
+| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated loads of the routes between them |
 
 The buffers carry their own en switch, so nb_buf stays biased and the bias block
 has no en pin. No block has a feedback amplifier or a self-biased loop: every
@@ -156,14 +163,17 @@ current is mirrored from iref.
 
 ## Layout
 
-`layout/tobquad_core.tcl` draws the core in Magic from the kit's device
-generators, with wires and vias placed by the script. It sources
-`layout/tobquad_tank.tcl` (one tank: varactors, bank and fixed MIM, placed for I
-and mirrored for Q) and `layout/tobquad_tails.tcl` (the sixteen tail units in
-one common-centroid array with dummies, and both en switches).
-`layout/extblock.py` adds the EXTBlock layer over the rppd bodies, which Magic
-does not write. `make layout` builds `build/layout/tobquad_core.gds` from
-source; CI builds it before sign-off.
+The core, the buffer and the bias cell are drawn in Magic from the kit's
+device generators, with wires and vias placed by the scripts in `layout/`.
+`layout/tobquad_core.tcl` sources `layout/tobquad_tank.tcl` (one tank:
+varactors, bank and fixed MIM, placed for I and mirrored for Q) and
+`layout/tobquad_tails.tcl` (the sixteen tail units in one common-centroid
+array with dummies, and both en switches); `layout/tobquad_buf.tcl` and
+`layout/tobquad_bias.tcl` draw the other two cells. `layout/extblock.py` adds
+the EXTBlock layer over the rppd bodies, which Magic does not write. `make
+layout` builds the three GDS files in `build/layout/` from source (`make
+layout-CELL` builds one); CI builds them before sign-off. The transformers are
+lumped models with no layout.
 
 - The I and Q halves are mirror images about the vertical axis, and p and n
   mirror about the horizontal axis inside each half. Each drain node carries
@@ -178,17 +188,24 @@ source; CI builds it before sign-off.
 - The RF ports (drains, gates, S2 ends) leave on TopMetal2 at the west (I) and
   east (Q) edges; ti and tq on TopMetal2 and the control ports on Metal3 at the
   south edge.
+- The buffer (41.4 x 32.6 um) holds its input pair in one row of ten 6u
+  fingers (p, n, p in common centroid, a dummy at each end), the two rsil loads
+  side by side, and twenty 20u tail fingers with a dummy at each end beside
+  its en switch. Inputs leave on Metal5 at the west edge, outputs on Metal5 at
+  the east edge.
+- The bias cell (71.0 x 41.3 um) draws exactly the schematic's fingers: the
+  two 9.6u/2u mirror devices side by side, the PMOS mirror interdigitated in
+  one NWell, the 36.5 um vg MIM and both rppd resistors, with every port on
+  Metal3.
 
-The extracted core holds 256 transistor instances (32 of them dummies), against
-56 in the schematic (the record run's netlist). One 30 ns transient of the whole circuit with the
-extracted core takes 68.3 s of CPU at tt, over the 60 s budget (see
-`doc/notes/extracted-transient-time.md`), read with
-ngspice's `rusage` on one thread from the quad deck that the record run wrote.
-The record run itself took 13 min 13 s of wall time and 4,084 s of CPU on
-8 cores (`/usr/bin/time`). One whole CI run, `.ci/run` in a fresh clone with an
-empty HOME on 2026-12-23, took 13 min 1 s of wall time on this 8-core machine
-(3,933 s of CPU): 42 tests passed, SIGNOFF OPEN for `tobquad` (only the model
-row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`.
+The extracted netlists hold 256 transistor instances in the core (32 of them
+dummies), 34 in each buffer (4 dummies) and 17 in the bias cell, 409 in the
+whole circuit against 84 in the schematic. One 30 ns transient of the whole
+circuit takes 84.5 s of user CPU at tt on one thread (`/usr/bin/time` on the
+quad deck of `signoff sim` cut to one band, while other runs shared the
+machine), over the 60 s budget; see `doc/notes/extracted-transient-time.md`
+and `signoff/pending`. The record run took 19 min 34 s of wall time and
+5,134 s of CPU with `-j 5`, while `make crossings` ran beside it.
 
 ## Benches
 
@@ -199,17 +216,17 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 
 | Bench | Runs | Prints |
 |---|---|---|
-| quad | each range at the vtune of its band centre at tt on the extracted core (0.772 and 0.860 V) | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, tail_i_ma, tail_q_ma, tail_buf_ma, idd_ma |
+| quad | each range at the vtune of its band centre at tt with the drawn cells extracted (0.788 and 0.883 V) | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, tail_i_ma, tail_q_ma, tail_buf_ma, idd_ma |
 | tune | vtune 0.1 and 1.1 V in each range | f_low_min/max_ghz, f_high_min/max_ghz, lead_deg, vpeak_v, vds_peak_v |
 | order | wrong sense at full swing in each range, band change at 12 ns, en low 2 ns at 10 ns, enable from a 10:1 wrong-sense seed | lead_deg |
-| mismatch | one mismatch sample at vtune 0.772 V (5.25 GHz at tt on the extracted core) | err_deg, lead_deg |
+| mismatch | one mismatch sample at vtune 0.788 V (5.25 GHz at tt with the drawn cells extracted) | err_deg, lead_deg |
 | startup | en rising at 0.5 ns in each range, vtune 0.1 V | t90_ns, lead_deg |
 | drive | secant search on vtune for 5.85 GHz in the high range | swing_mvpp, f_ghz |
 | pnoise | search for 5.25 GHz, then `.ac` and `.noise` on an open-loop copy | pn_1mhz_dbc, ql, rp_ohm, noise_factor, amp_v |
 
-`benches/blocks/` holds the buffer and bias block benches and `benches/headroom.sp` reads every tail's Vds - Vdsat at the operating point of the whole circuit. They run through `benches/crossings.toml` (`make blocks`, `make crossings`); headroom probes the core's devices, so it runs on the schematic.
+`benches/blocks/` holds the buffer and bias block benches and `benches/headroom.sp` reads every tail's Vds - Vdsat at the operating point of the whole circuit. They run through `benches/crossings.toml` (`make blocks`, `make crossings`). headroom and the buffer's operating point (`buf_op`) probe devices, which the extracted netlists renumber, so they run on the schematic.
 
-The core tails are read from the S2 winding currents and the buffer tail from its output levels, since the sg13_lv models report no current in a transient and the extracted core's devices cannot be probed.
+The core tails are read from the S2 winding currents and the buffer tail from its output levels, since the sg13_lv models report no current in a transient and the extracted devices cannot be probed.
 
 ## Packages
 

@@ -18,3 +18,11 @@ reference) and a reference diode and tail units in wider matching fingers.
 
 Runs: the quad deck that `signoff run signoff/tobquad.toml` wrote at tt, cut to
 one 30 ns transient in band 0, `ngspice -b` with `rusage all`.
+
+With the buffers and bias drawn too, the whole circuit simulates 409
+extracted instances (256 in the core, 34 in each buffer with its four dummies,
+17 in the bias), and the same 30 ns transient took 84.5 s of user CPU
+(`/usr/bin/time`) at tt on one thread, while other runs shared the machine.
+The buffers were drawn in wide fingers first (6u pair fingers, 20u tail
+fingers) to hold that growth to 153 instances; in the schematic's first
+fingers they would have added 357.
