@@ -101,12 +101,13 @@ on the extracted cells.
      - At the crossings ff/wcs and ss/bcs the MIM and MOS shifts add, and no
        planned run covered them.
      - serious
-     - Held for the plan's margins. With the extracted core every coverage
-       row is met at ff/wcs and ss/bcs, -20 and 85 C; the least margin is
-       0.4 % (5.129 GHz against 5.15 at ss, bcs, 85 C). Headroom, the block
-       benches, order, drive and five mismatch samples run at the crossings
-       too; the buffer's output pole (a typical-corner budget of 12 GHz)
-       reads 10.5 to 10.8 GHz at the hot crossings, where drive is still met.
+     - Held for the plan's margins. With the drawn cells extracted every
+       coverage row is met at ff/wcs and ss/bcs, -20 and 85 C; the least
+       margin is 0.8 % (5.109 GHz against 5.15 at ss, bcs, 85 C). Headroom,
+       the block benches, order, drive and five mismatch samples run at the
+       crossings too; the extracted buffer's output pole (a typical-corner
+       budget of 12 GHz) reads 9.2 to 9.5 GHz at the hot crossings, where
+       drive is still met.
      - make crossings (runs/crossings.md)
    * - R3
      - Tank swing set by current reaches 1.65 V on the drains at fast, and no

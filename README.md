@@ -81,24 +81,27 @@ core's configuration, as it must. The core's plot is
 
 Every tail sits in saturation at the operating point: the core tail units keep
 0.160 V above Vdsat at slow and 0.099 V at ss, 1.14 V, 85 C, the buffer tails
-0.109 and 0.070 V (headroom bench, schematic, `make crossings`). The core tails
+0.149 and 0.110 V (headroom bench, schematic, `make crossings`). The core tails
 carry 2.5 mA each, 25 times iref, below the first plan's 3.2 mA because the
 drain peak at fast reaches the 1.6 V row at about 2.75 mA.
 
 The crossings (ff/wcs and ss/bcs at -20 and 85 C; ss and ff at 1.14 V, 85 C)
-were run outside CI with the extracted core (`make crossings` on 2026-12-23);
-signoff's own output, misses included, is kept in `runs/crossings.md`.
+were run outside CI with the drawn cells extracted (`make crossings` on
+2026-12-23); signoff's own output, misses included, is kept in
+`runs/crossings.md`.
 
-- Coverage is met at every crossing. The least margin is 0.4 % on the low
-  range's bottom at ss/bcs/85 C (5.129 GHz against 5.15).
-- t90 is 4.57 ns at ss, 1.14 V, 85 C, order holds 90.01 to 90.06 deg, and
-  drive is 729 to 820 mVpp at the three crossings where it runs.
-- Five mismatch samples at each ff/ss crossing give at most 0.87 deg at mean
+- Coverage is met at every crossing. The least margin is 0.8 % on the low
+  range's bottom at ss/bcs/85 C (5.109 GHz against 5.15).
+- t90 is 4.63 ns at ss, 1.14 V, 85 C, order holds 90.01 to 90.06 deg, and
+  drive is 740 to 816 mVpp at the three crossings where it runs.
+- Five mismatch samples at each ff/ss crossing give at most 0.55 deg at mean
   + 3 sigma, with I leading in every sample.
-- Every tail keeps at least 69.7 mV above Vdsat (headroom bench, schematic).
-- The buffer's output pole reads 10.5 and 10.8 GHz at ss, 1.14 V, 85 C and
-  ff/wcs/85 C, against the plan's 12 GHz at typical (15.0 GHz there). These are
-  listed misses of that budget row; drive is met at the same crossings.
+- Every tail keeps at least 99 mV above Vdsat (headroom and buf_op benches,
+  schematic).
+- The extracted buffer's output pole reads 9.21 and 9.47 GHz at ss, 1.14 V,
+  85 C and ff/wcs/85 C, against the plan's 12 GHz at typical (12.95 GHz
+  there). These are listed misses of that budget row; drive is met at the
+  same crossings.
 
 The phase-noise figure is Leeson's equation in Lee and Hajimiri's form, with
 the loaded Q and Rp of the tank from `.ac`, the noise factor from `.noise` with
