@@ -208,7 +208,13 @@ circuit takes 84.5 s of user CPU at tt on one thread (`/usr/bin/time` on the
 quad deck of `signoff sim` cut to one band, while other runs shared the
 machine), over the 60 s budget; see `doc/notes/extracted-transient-time.md`
 and `signoff/pending`. The record run took 19 min 34 s of wall time and
-5,134 s of CPU with `-j 5`, while `make crossings` ran beside it.
+5,134 s of CPU with `-j 5`, while `make crossings` ran beside it. One whole
+CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, took
+19 min 27 s of wall time on this 8-core machine (5,374 s of user CPU), also
+beside the crossings: 42 tests passed, SIGNOFF OPEN for `tobquad` (only the
+model row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`,
+`tobquad_buf` and `tobquad_bias`. That clone held every source of this
+state; the crossings record and its README text were committed after it.
 
 ## Benches
 
