@@ -210,7 +210,7 @@ machine), over the 60 s budget; see `doc/notes/extracted-transient-time.md`
 and `signoff/pending`. The record run took 19 min 34 s of wall time and
 5,134 s of CPU with `-j 5`, while `make crossings` ran beside it. One whole
 CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, took
-19 min 27 s of wall time on this 8-core machine (5,374 s of user CPU), also
+19 min 27 s of wall time on this 8-core machine (5,374 s of user CPU), partly
 beside the crossings: 42 tests passed, SIGNOFF OPEN for `tobquad` (only the
 model row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`,
 `tobquad_buf` and `tobquad_bias`. That clone held every source of this
