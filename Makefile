@@ -6,7 +6,7 @@ PDK := ihp-sg13g2
 LAYOUT_CELLS := tobquad_core tobquad_buf tobquad_bias
 export PDK
 
-.PHONY: test quad sim signoff blocks record crossings clean layout layout-plot \
+.PHONY: test quad sim signoff blocks record crossings clean layout layout-plot model model-map plots plots-only \
   $(addprefix layout-,$(LAYOUT_CELLS))
 
 # Measurement code against signals with known answers
@@ -33,6 +33,20 @@ blocks:
 	  case $$bench in buf_op) options="--schematic" ;; *) options="" ;; esac; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CORNER) $$options --out build/blocks/$$bench || exit 1; \
 	done
+
+# Verilog-A model of the core, compiled from source; signoff/tobquad.toml loads it
+model: build/model/tobquad_core.osdi
+
+build/model/tobquad_core.osdi: model/tobquad_core.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# The model's phase-error and image-rejection map at tt, outside CI; the table,
+# misses included, goes to runs/model_map.md and the plot to doc/plots/
+model-map: model
+	signoff sim benches/map.toml map --corner tt --out build/map
+	python3 -m model.map --report build/map/spec/map/tt runs/model_map.md \
+	  doc/plots/model_map.png
 
 # Copy the last whole run's table into runs/ with the day it was made
 record:
@@ -89,3 +103,26 @@ crossings:
 	    --out build/crossings/$${corner}_$$bench | sed 's/^/    /' | tee -a runs/crossings.md || status=1; \
 	done; \
 	exit $$status
+
+# Datasheet plots outside CI, after `make layout model`: tuning sweeps with the drawn
+# cells extracted at tt, slow and fast and on the schematic at tt, start-up at
+# tt and slow, thirty mismatch samples at tt, and the buffer and bias layouts.
+# The runs go to PLOTS_OUT; plots-only redraws from them. SIM_OPTIONS is passed on.
+PLOTS_OUT := build/plots
+plots:
+	signoff sim benches/plots.toml sweep --corner tt,slow,fast -j 3 $(SIM_OPTIONS) \
+	  --out $(PLOTS_OUT)/sweep
+	signoff sim benches/plots.toml sweep --corner tt --schematic $(SIM_OPTIONS) \
+	  --out $(PLOTS_OUT)/sweep_schematic
+	signoff sim signoff/tobquad.toml startup --corner tt,slow -j 2 $(SIM_OPTIONS) \
+	  --out $(PLOTS_OUT)/startup
+	signoff sim signoff/tobquad.toml mismatch --corner tt --samples 30 -j 3 $(SIM_OPTIONS) \
+	  --out $(PLOTS_OUT)/mismatch
+	for cell in tobquad_buf tobquad_bias; do \
+	  klayout -zz -r tools/render_layout.py -rd gds=build/layout/$$cell.gds \
+	    -rd png=doc/plots/$${cell}_layout.png -rd width=800 || exit 1; \
+	done
+	python3 tools/plots.py $(PLOTS_OUT)
+
+plots-only:
+	python3 tools/plots.py $(PLOTS_OUT)

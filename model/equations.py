@@ -1,0 +1,71 @@
+"""The model's equations in numpy, line for line as in tobquad_core.va, for the fit."""
+
+import numpy as np
+
+U_STEPS = 12
+VD_STEPS = 8
+
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def lncosh(x):
+    return np.abs(x) + np.log1p(np.exp(-2 * np.abs(x))) - np.log(2)
+
+
+def pair_current(vgs, vds, p):
+    vov = p["nvt"] * softplus((vgs - p["vth"]) / p["nvt"])
+    vpos = np.maximum(vds, 0)
+    return (0.5 * p["kcm"] * vov * vov / (1 + p["theta"] * vov)
+            * np.tanh(vpos / (p["vdsat"] + p["kvdsat"] * vov)) * (1 + p["lambda"] * vpos))
+
+
+def channel_charge(vgs, vds, vthq, nvtq, kdsat):
+    """Gate and drain charge per farad of cch."""
+    vgst = nvtq * softplus((vgs - vthq) / nvtq)
+    vsat = kdsat * vgst + 1e-3
+    vpos = 0.5 * (vds + np.sqrt(vds * vds + 1e-4))
+    vdse = 0.5 * (vpos + vsat - np.sqrt((vpos - vsat) ** 2 + 1e-4))
+    alpha = 1 - vdse / vsat
+    qi = -vgst * 2 / 3 * (1 + alpha + alpha ** 2) / (1 + alpha)
+    qd = -vgst * (4 + 8 * alpha + 12 * alpha ** 2 + 6 * alpha ** 3) / (15 * (1 + alpha) ** 2)
+    return -qi, qd
+
+
+def channel_jacobian(vgs, vds, vthq, nvtq, kdsat, step=1e-4):
+    """d(qg, qd, qs)/d(vd, vg, vs) per farad of cch, source charge -(qg + qd)."""
+    def charges(vg_delta, vd_delta, vs_delta):
+        qg, qd = channel_charge(vgs + vg_delta - vs_delta, vds + vd_delta - vs_delta,
+                                vthq, nvtq, kdsat)
+        return np.array([qg, qd, -(qg + qd)])
+
+    columns = {}
+    for name, delta in (("d", (0, 1, 0)), ("g", (1, 0, 0)), ("s", (0, 0, 1))):
+        up = charges(*(step * d for d in delta))
+        down = charges(*(-step * d for d in delta))
+        columns[name] = (up - down) / (2 * step)
+    # rows g, d, s; columns by driven terminal
+    return columns
+
+
+def step_capacitance(x, width, first, spacing, count):
+    """dq/dx of each tanh step of the drain charge, one column a step."""
+    centres = first + spacing * np.arange(count)
+    return 0.5 * (1 + np.tanh((np.atleast_1d(x)[:, None] - centres[None, :]) / width))
+
+
+def drain_basis(vd, vt, p):
+    u = vd - (1 + p["kbody"]) * vt
+    return np.column_stack([np.ones_like(vd), vd - p["vd0"],
+                            step_capacitance(u, p["wstep"], p["ustep"], p["dustep"], U_STEPS),
+                            step_capacitance(vd, p["wdrain"], p["vstep"], p["dvstep"], VD_STEPS)])
+
+
+def drain_coefficients(p):
+    return np.array([p["cd0"], p["cd1"]] + [p[f"a{k}"] for k in range(U_STEPS)]
+                    + [p[f"e{k}"] for k in range(VD_STEPS)])
+
+
+def drain_capacitance(vd, vt, p):
+    return drain_basis(np.atleast_1d(vd), np.atleast_1d(vt), p) @ drain_coefficients(p)

@@ -1,0 +1,275 @@
+"""Parameters of tobquad_core.va from the held core's sweeps."""
+
+import itertools
+
+import numpy as np
+
+from meas.errors import MeasError
+from model.equations import (U_STEPS, VD_STEPS, channel_jacobian, drain_basis, pair_current)
+
+# Index of each node in the operating-point matrices
+DP, DN, GP, GN, XP, XN = range(6)
+
+
+def crossing(x, y):
+    """x where y first changes sign, interpolated."""
+    sign = np.sign(y)
+    index = np.flatnonzero(sign[:-1] != sign[1:])
+    if len(index) == 0:
+        raise MeasError("no crossing in the sweep")
+    k = index[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def check(name, value, low, high):
+    if not np.isfinite(value) or not low <= value <= high:
+        raise MeasError(f"fit: {name} = {value:.4g} is outside {low:.4g} to {high:.4g}")
+    return float(value)
+
+
+# TAIL
+
+def fit_tail(levels, tail, vs):
+    itail = float(np.interp(vs, levels, tail))
+    slope = np.polyfit(levels[np.abs(levels - vs) < 0.1], tail[np.abs(levels - vs) < 0.1], 1)[0]
+    lambda_tail = max(slope / itail, 0.0)
+    knee = levels < 0.4
+    best = None
+    for vsat in np.arange(0.01, 0.4, 0.002):
+        model = itail * np.tanh(levels[knee] / vsat) * (1 + lambda_tail * (levels[knee] - vs))
+        error = np.sum((model - tail[knee]) ** 2)
+        if best is None or error < best[0]:
+            best = (error, vsat)
+    return {"itail": check("itail", itail, 1e-3, 5e-3),
+            "lambda_tail": check("lambda_tail", lambda_tail, 0, 1),
+            "vtail0": vs, "vsat_tail": check("vsat_tail", best[1], 0.011, 0.39)}
+
+
+# PAIR CURRENT
+
+def fit_current(curves, vs, vdd):
+    """Each pair device's drain current over the swing, from its own sweeps.
+
+    The law is fitted in absolute error over the swing (vgs from 0.2 V below to
+    0.26 V above the operating point, vds 0.2 to 0.8 V), where the largest
+    currents, with the gate high and the drain low, set the tank's swing. It
+    is solved by Levenberg-Marquardt steps, with kcm solved for at each step.
+    """
+    vgs0 = vdd - vs
+    points = []
+    for vgs, (vds, current) in curves.items():
+        keep = (vds >= 0.2) & (vds <= 0.8)
+        if -0.2 <= vgs - vgs0 <= 0.26:
+            points += [(vgs, v, i) for v, i in zip(vds[keep], current[keep])]
+    vgs, vds, current = (np.array(column) for column in zip(*points))
+    scale = float(np.max(current))
+    weight = np.full_like(current, 1 / scale)
+    names = ("vth", "nvt", "theta", "vdsat", "kvdsat", "lambda")
+
+    def residual(values):
+        shape = pair_current(vgs, vds, dict(zip(names, values), kcm=1.0))
+        kcm = np.sum(weight ** 2 * shape * current) / np.sum(weight ** 2 * shape ** 2)
+        return weight * (kcm * shape - current), kcm
+
+    values = np.array([vgs0 - 0.1, 0.04, 0.5, 0.05, 0.5, 1.0])
+    damping = 1e-2
+    error = np.sum(residual(values)[0] ** 2)
+    for _ in range(300):
+        base = residual(values)[0]
+        jacobian = np.empty((len(base), len(values)))
+        for k in range(len(values)):
+            step = np.zeros_like(values)
+            step[k] = 1e-6 * max(abs(values[k]), 1e-3)
+            jacobian[:, k] = (residual(values + step)[0] - base) / step[k]
+        normal = jacobian.T @ jacobian
+        update = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30),
+                                  jacobian.T @ base)
+        trial = values + update
+        trial_error = (np.sum(residual(trial)[0] ** 2) if np.all(trial[1:] >= 0)
+                       and trial[1] > 0.005 else np.inf)
+        if trial_error < error:
+            converged = error - trial_error < 1e-10 * error
+            values, error, damping = trial, trial_error, damping / 3
+            if converged:
+                break
+        else:
+            damping *= 10
+    params = dict(zip(names, (float(value) for value in values)))
+    params["kcm"] = float(residual(values)[1])
+    params["current_rms_pct"] = 100 * float(np.sqrt(np.mean((residual(values)[0] / weight) ** 2))
+                                            / np.interp(vgs0, *zip(*sorted(
+                                                (g, np.interp(vdd - vs, *curves[g]))
+                                                for g in curves))))
+    for name, low, high in (("vth", 0.0, 1.0), ("nvt", 0.005, 0.2), ("theta", 0, 20),
+                            ("vdsat", 0, 0.5), ("kvdsat", 0, 5), ("lambda", 0, 6)):
+        check(name, params[name], low, high)
+    params["id_op_ma"] = 1e3 * float(pair_current(vgs0, vdd - vs, params))
+    return params
+
+
+# PAIR CHARGE
+
+def fit_charge(grid, cross, vgs0):
+    """Intrinsic charge, overlaps and gate wiring from the grid's terminal derivatives.
+
+    grid rows: vgs, vds, then for each reading (d, g, s) its capacitance and
+    conductance, one row a driven terminal (d, g, s). The drain's own derivative
+    also holds the varactors, which depend on vd alone, so it enters as its change
+    from the operating vgs at each vds; the source's holds the MIM, a constant.
+    """
+    vgs = grid[:, 0, 0]
+    vds = grid[:, 0, 1]
+    # measured[drive][reading]
+    measured = {drive: {reading: grid[:, k, 2 + 2 * j] for j, reading in enumerate("dgs")}
+                for k, drive in enumerate("dgs")}
+    pairs = [("d", "g", "gdo"), ("g", "d", "gdo"), ("d", "s", "dso"), ("s", "d", "dso"),
+             ("g", "s", "gso"), ("s", "g", "gso")]
+    row_of = {"g": 0, "d": 1, "s": 2}
+    gate_rest = cross["cdg_x"] + cross["cgs_x"] + cross["cgg_x"]
+    reference = np.array([np.flatnonzero((vds == v) & (np.abs(vgs - vgs0) == np.min(
+        np.abs(vgs[vds == v] - vgs0))))[0] for v in vds])
+    # The oscillation spends its time within about 0.2 V of the operating point
+    near = np.exp(-((vgs - vgs0) / 0.25) ** 2 - ((vds - vgs0) / 0.35) ** 2) + 0.2
+    weight = np.tile(near, 9)
+    best = None
+    vgd = vgs - vds
+    vgd_reference = vgd[reference]
+    for vthq, nvtq, kdsat in itertools.product(np.arange(0.1, 0.7, 0.01),
+                                               (0.03, 0.05, 0.08, 0.11, 0.15),
+                                               np.arange(0.1, 1.51, 0.05)):
+        jacobian = channel_jacobian(vgs, vds, vthq, nvtq, kdsat)
+        rows, targets = [], []
+        # unknowns: cch, cgdo, cds, cgso, cg0, the source node's constant, and the
+        # overlaps' slopes against their own voltage, kgdo and kgso
+        for drive, reading, overlap in pairs:
+            column = np.zeros((len(vgs), 8))
+            column[:, 0] = jacobian[drive][row_of[reading]]
+            column[:, {"gdo": 1, "dso": 2, "gso": 3}[overlap]] = -1
+            if overlap == "gdo":
+                column[:, 6] = -vgd
+            if overlap == "gso":
+                column[:, 7] = -vgs
+            rows.append(column)
+            targets.append(measured[drive][reading])
+        column = np.zeros((len(vgs), 8))
+        column[:, 0] = jacobian["g"][0]
+        column[:, [1, 3, 4]] = 1
+        column[:, 6] = vgd
+        column[:, 7] = vgs
+        rows.append(column)
+        targets.append(measured["g"]["g"] - gate_rest)
+        column = np.zeros((len(vgs), 8))
+        column[:, 0] = jacobian["d"][1] - jacobian["d"][1][reference]
+        column[:, 6] = vgd - vgd_reference
+        rows.append(column)
+        targets.append(measured["d"]["d"] - measured["d"]["d"][reference])
+        column = np.zeros((len(vgs), 8))
+        column[:, 0] = jacobian["s"][2]
+        column[:, [2, 3, 5]] = 1
+        column[:, 7] = vgs
+        rows.append(column)
+        targets.append(measured["s"]["s"])
+        a = np.vstack(rows) * weight[:, None]
+        b = np.concatenate(targets) * weight
+        solution, *_ = np.linalg.lstsq(a, b, rcond=None)
+        error = np.sum((a @ solution - b) ** 2)
+        if best is None or error < best[0]:
+            residual = (a @ solution - b) / weight
+            best = (error, vthq, nvtq, kdsat, solution, np.sqrt(np.mean(residual ** 2)))
+    _, vthq, nvtq, kdsat, solution, rms = best
+    cch, cgdo, cds, cgso, cg0, _, kgdo, kgso = solution
+    return {"cch": check("cch", cch, 0, 2e-12), "vthq": vthq, "nvtq": nvtq, "kdsat": kdsat,
+            "cgdo": check("cgdo", cgdo, 0, 1e-12), "cds": max(float(cds), 0.0),
+            "cgso": check("cgso", cgso, 0, 1e-12), "cgb": 0.0, "cg0": max(float(cg0), 0.0),
+            "kgdo": float(kgdo), "kgso": float(kgso), "charge_rms_ff": rms * 1e15}
+
+
+def intrinsic(params, vgs, vds, drive, reading):
+    jacobian = channel_jacobian(np.atleast_1d(vgs), np.atleast_1d(vds), params["vthq"],
+                                params["nvtq"], params["kdsat"])
+    return params["cch"] * jacobian[drive][{"g": 0, "d": 1, "s": 2}[reading]]
+
+
+# OPERATING POINT
+
+def fit_cross(low):
+    """Wiring between the two sides of a tank, from the operating point at band 1."""
+    def across(a, b):
+        return -0.5 * (low[a][b] + low[b][a])
+
+    return {"cdg_x": max(across(DP, GN), 0.0), "cds_x": max(across(DP, XN), 0.0),
+            "cgs_x": max(across(GP, XN), 0.0), "cgg_x": max(across(GP, GN), 0.0),
+            "cxs": check("cxs", across(XP, XN), 0.3e-12, 2e-12)}
+
+
+def fit_body(reference):
+    """Body effect of the pair: the source's transconductance beyond gm and gds."""
+    conductance = reference[1]
+    gm = conductance[GP][DP]
+    gmb = -conductance[XP][DP] - gm - conductance[DP][DP]
+    return {"gamma": check("gamma", gmb / gm, 0, 0.5)}
+
+
+def fit_source(low, params, vgs0, vds0):
+    pair = (intrinsic(params, vgs0, vds0, "s", "s")[0] + params["cgso"] + params["kgso"] * vgs0
+            + params["cds"])
+    cs0 = low[XP][XP] - params["cxs"] - pair - params["cds_x"] - params["cgs_x"]
+    return {"cs0": check("cs0", cs0, 0, 1e-12)}
+
+
+def fit_bank(on, off, off_reference, hz):
+    """Bank from the operating point in each band, each as (C, G) at hz."""
+    on_c, on_g = on
+    off_c, off_g = off
+    cx = -off_c[DP][DN]
+    cbank_on = -on_c[DP][DN] - cx
+    cbank_gnd = (on_c[DP][DP] - off_c[DP][DP]) - cbank_on
+    # series loss of the bank: Re Y = (omega C)^2 R across the drains
+    conductance = -(on_g[DP][DN] - off_g[DP][DN])
+    rbank_on = conductance / (2 * np.pi * hz * cbank_on) ** 2
+    # the rest of the tank's loss at the oscillation frequency, bank off, less the
+    # pair's output conductance, which the current law already holds; a loss to
+    # ground on each node is half as much across the tank
+    node_loss = off_g[DP][DP] - off_reference[1][DP][DP]
+    return {"cx": check("cx", cx, 0, 1e-12), "cbank_on": check("cbank_on", cbank_on, 0, 1e-12),
+            "cbank_gnd": max(float(cbank_gnd), 0.0),
+            "rbank_on": check("rbank_on", rbank_on, 0.1, 200),
+            "gloss": max(float(node_loss) / 2, 0.0)}
+
+
+# DRAIN NODE
+
+def fit_drain(rows, params, vs, vdd):
+    """Varactors and the rest of the drain node against vd and vtune, both bands."""
+    band, vt, vd, c_self = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+    on = (band == 0).astype(float)
+    known = (intrinsic(params, vdd - vs, vd - vs, "d", "d") + params["cgdo"]
+             + params["kgdo"] * (vdd - vd) + params["cds"]
+             + params["cx"] + on * (params["cbank_on"] + params["cbank_gnd"])
+             + params["cdg_x"] + params["cds_x"])
+    target = c_self - known
+    # the swing is about 0.3 V each way: fit the whole sweep, that part first
+    weight = np.where(np.abs(vd - vdd) <= 0.35, 3.0, 1.0)
+    shape = {"vd0": vdd, "ustep": -0.3, "dustep": 0.1, "vstep": vdd - 0.6, "dvstep": 0.15}
+    best = None
+    for kbody, wstep, wdrain in itertools.product(np.arange(0, 0.41, 0.02),
+                                                  (0.05, 0.07, 0.1, 0.14, 0.2),
+                                                  (0.05, 0.1, 0.15, 0.2)):
+        trial = dict(shape, kbody=kbody, wstep=wstep, wdrain=wdrain)
+        basis = drain_basis(vd, vt, trial)
+        solution, *_ = np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)
+        residual = basis @ solution - target
+        error = np.sum((residual * weight) ** 2)
+        if best is None or error < best[0]:
+            best = (error, trial, solution, np.max(np.abs(residual)))
+    _, result, solution, worst = best
+    result["cd0"], result["cd1"] = float(solution[0]), float(solution[1])
+    result.update({f"a{k}": float(solution[2 + k]) for k in range(U_STEPS)})
+    result.update({f"e{k}": float(solution[2 + U_STEPS + k]) for k in range(VD_STEPS)})
+    result["drain_worst_ff"] = worst * 1e15
+    return result
+
+
+def tank_capacitance(low):
+    """Differential capacitance of tank I at the operating point: half the node plus across."""
+    return 0.5 * (low[DP][DP] - low[DP][DN])

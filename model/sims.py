@@ -1,0 +1,255 @@
+"""ngspice runs of the model bench: the held core's sweeps and the two tops' transients."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas.crossings import frequency
+from meas.errors import MeasError
+from meas.wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+AC_HZ = 5.3e9
+REFERENCE_HZ = 1e8
+TANKS = {"i": ("di_p", "di_n", "gi_p", "gi_n", "si_p", "si_n", "ti", "xsi_p", "xsi_n"),
+         "q": ("dq_p", "dq_n", "gq_p", "gq_n", "sq_p", "sq_n", "tq", "xsq_p", "xsq_n")}
+VTUNE_SWEEP = (0.1, 0.35, 0.6, 0.85, 1.1)
+DRAIN_SWEEP = np.round(np.arange(-0.6, 0.61, 0.05), 3)
+VGS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
+VDS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
+TRANSIENT_NS = 16
+KICK = "Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)"
+FAILURES = ("error", "simulation interrupted", "no simulations run", "timestep too small",
+            "singular matrix")
+
+
+def run(folder, name, text):
+    """Write and run one deck; any ngspice error fails the bench."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+            raise MeasError(f"{name}: {line.strip()}")
+    return log
+
+
+def tagged(log, tag, count):
+    """Numbers of every line echoed as 'tag ...', each with count values."""
+    rows = []
+    for line in log.splitlines():
+        if line.startswith(tag + " "):
+            fields = line.split()[1:]
+            if len(fields) != count:
+                raise MeasError(f"unparsed line: {line.strip()}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasError(f"unparsed line: {line.strip()}") from None
+    if not rows:
+        raise MeasError(f"no '{tag}' lines in the log")
+    return np.array(rows)
+
+
+# HELD CORE
+# Every tank node and each pair's inner source sits on a voltage source, so each
+# sweep moves one node and reads the charge that flows into the others. The bias
+# cell sets nb_core only; sw and swb come from the bench (band 0: sw high).
+
+def fixture(env, vs):
+    vdd = env["vdd"]
+    lines = [f".include {env['header']}", f".include {env['netlist']}",
+             f"Vdd vdd 0 {vdd}", "Iref vdd iref 100u",
+             "Xb iref 0 nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
+             "Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"
+             " vtune sw swb 0 tobquad_core",
+             f"Ven en 0 {vdd}", f"Vsw sw 0 {vdd}", "Vswb swb 0 0", "Vtune vtune 0 0.6"]
+    for tank, (dp, dn, gp, gn, sp, sn, tail, xp, xn) in TANKS.items():
+        lines += [f"Vd{tank}p {dp} 0 dc {vdd} ac 0", f"Vd{tank}n {dn} 0 dc {vdd} ac 0",
+                  f"Vg{tank}p {gp} 0 dc {vdd} ac 0", f"Vg{tank}n {gn} 0 dc {vdd} ac 0",
+                  f"Vx{tank}p xc.{xp} 0 dc {vs} ac 0", f"Vx{tank}n xc.{xn} 0 dc {vs} ac 0",
+                  f"Vs{tank}p {sp} 0 dc {vs}", f"Vs{tank}n {sn} 0 dc {vs}",
+                  f"Vt{tank} {tail} 0 dc {vs} ac 0"]
+    return "\n".join(lines)
+
+
+def control(body):
+    return "\n".join([".options method=gear reltol=1e-4", ".control", "set num_threads=1",
+                      "set wr_singlescale", "set wr_vecnames", body, ".endc", ".end"])
+
+
+def band_lines(band, vdd):
+    return (f"alter vsw dc {vdd}\nalter vswb dc 0" if band == 0
+            else f"alter vsw dc 0\nalter vswb dc {vdd}")
+
+
+def rewire(deck, names, node):
+    """Move the low side of the named held sources from ground onto node."""
+    for name in names:
+        deck, count = re.subn(rf"^{name} (\S+) 0 dc \S+", rf"{name} \1 {node} dc 0", deck,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise MeasError(f"held core: source {name} not found")
+    return deck
+
+
+def source_level(folder, env):
+    """Pair and tail current of tank I against one level on every source node."""
+    deck = rewire(fixture(env, 0.65), ("Vxip", "Vxin", "Vsip", "Vsin", "Vti"), "common")
+    body = ("dc vcommon 0.45 0.9 0.005\n"
+            "let pair = i(vxip) + i(vxin)\nlet tail = -i(vti)\n"
+            "wrdata source_level.txt pair tail")
+    run(folder, "source_level", "\n".join(["held core: source level", deck,
+                                            "Vcommon common 0 dc 0.65", control(body)]))
+    table = read_wrdata(Path(folder) / "source_level.txt", "v-sweep", 10)
+    return table["v-sweep"], table["pair"], table["tail"]
+
+
+def tail_sweep(folder, env, vs):
+    text = ["held core: tail", fixture(env, vs),
+            control("dc vti 0.02 1.0 0.01\nlet tail = -i(vti)\nwrdata tail.txt tail")]
+    run(folder, "tail", "\n".join(text))
+    table = read_wrdata(Path(folder) / "tail.txt", "v-sweep", 10)
+    return table["v-sweep"], table["tail"]
+
+
+def pair_dc(folder, env, vs):
+    """Drain current of pair I's p device over vgs and vds, its source held; rs from a step."""
+    vdd = env["vdd"]
+    vgs0 = round(vdd - vs, 4)
+    levels = sorted(set(VGS_GRID.tolist() + [0.0, 1.0, vgs0 - 0.01, vgs0, vgs0 + 0.01]))
+    body = []
+    for vgs in levels:
+        body.append(f"alter vgip dc {vs + vgs:.4f}")
+        body.append(f"dc vdip {vs + 0.02:.4f} {vs + 1.1:.4f} 0.02")
+        body.append(f"let id = -i(vdip)\nwrdata pair_dc_{int(round(vgs * 1e4)):05d}.txt id")
+    body.append(f"alter vgip dc {vdd}")
+    body.append(f"op\nlet i0 = i(vsip)\necho \"rs0 $&i0\"\nalter vsip dc {vs + 0.01:.4f}\nop\n"
+                "let i1 = i(vsip)\necho \"rs1 $&i1\"")
+    run(folder, "pair_dc", "\n".join(["held core: pair current", fixture(env, vs),
+                                      control("\n".join(body))]))
+    log = (Path(folder) / "pair_dc.log").read_text()
+    i0, i1 = tagged(log, "rs0", 1)[0, 0], tagged(log, "rs1", 1)[0, 0]
+    rs = -0.01 / (i1 - i0)
+    curves = {}
+    for vgs in levels:
+        table = read_wrdata(Path(folder) / f"pair_dc_{int(round(vgs * 1e4)):05d}.txt",
+                            "v-sweep", 10)
+        curves[vgs] = (table["v-sweep"] - vs, table["id"])
+    return curves, rs
+
+
+def ac_point(drive, readings, tag, hz):
+    """AC lines: drive one source, echo the charge derivative at each reading source."""
+    lines = [f"alter @{drive}[acmag]=1", f"ac lin 1 {hz} {hz}"]
+    names = []
+    for k, source in enumerate(readings):
+        # i(V) flows into the source's + node, so the node's own current is -i
+        lines.append(f"let c{k} = -imag(i({source}))/(2*pi*{hz})")
+        lines.append(f"let g{k} = -real(i({source}))")
+        names += [f"$&c{k}", f"$&g{k}"]
+    lines.append(f"echo \"{tag} {' '.join(names)}\"")
+    lines.append(f"alter @{drive}[acmag]=0")
+    lines.append("destroy all")
+    return lines
+
+
+def tail_capacitance(folder, env, vs):
+    body = "\n".join(ac_point("vti", ("vti",), "tail", AC_HZ))
+    log = run(folder, "tail_c", "\n".join(["held core: tail node", fixture(env, vs),
+                                            control(body)]))
+    return float(tagged(log, "tail", 2)[0, 0])
+
+
+def pair_charge(folder, env, vs):
+    """Charge derivatives of pair I's p device over the vgs, vds grid."""
+    readings = ("vdip", "vgip", "vxip")
+    body = []
+    for vgs in VGS_GRID:
+        for vds in VDS_GRID:
+            body += [f"alter vgip dc {vs + vgs:.4f}", f"alter vdip dc {vs + vds:.4f}"]
+            for drive in readings:
+                body += ac_point(drive, readings, f"grid {vgs} {vds}", AC_HZ)
+    log = run(folder, "pair_charge", "\n".join(["held core: pair charge", fixture(env, vs),
+                                                control("\n".join(body))]))
+    rows = tagged(log, "grid", 2 + 2 * len(readings))
+    # three rows a point, one a driven terminal (d, g, s)
+    return rows.reshape(-1, 3, rows.shape[1])
+
+
+def operating_matrix(folder, env, vs, hz, band):
+    """The 6 x 6 charge derivatives of tank I's nodes at the operating point."""
+    readings = ("vdip", "vdin", "vgip", "vgin", "vxip", "vxin")
+    body = [band_lines(band, env["vdd"])]
+    for drive in readings:
+        body += ac_point(drive, readings, "op", hz)
+    log = run(folder, f"op_{band}_{int(hz / 1e6)}",
+              "\n".join(["held core: operating point", fixture(env, vs),
+                         control("\n".join(body))]))
+    rows = tagged(log, "op", 2 * len(readings))
+    return rows[:, 0::2], rows[:, 1::2]
+
+
+def drain_sweep(folder, env, vs):
+    """Self and cross capacitance of tank I's p drain over vd, vtune and band.
+
+    Tank Q is drawn as tank I's mirror image, and its extracted nodes match
+    within a femtofarad at the operating point, so one tank is swept.
+    """
+    vdd = env["vdd"]
+    body = []
+    for band in (0, 1):
+        body.append(band_lines(band, vdd))
+        for vt in VTUNE_SWEEP:
+            body.append(f"alter vtune dc {vt}")
+            for dv in DRAIN_SWEEP:
+                body.append(f"alter vdip dc {vdd + dv:.4f}")
+                body += ac_point("vdip", ("vdip", "vdin"), f"drain {band} {vt} {vdd + dv:.4f}",
+                                 AC_HZ)
+            body.append(f"alter vdip dc {vdd}")
+    log = run(folder, "drain", "\n".join(["held core: drain C-V", fixture(env, vs),
+                                          control("\n".join(body))]))
+    return tagged(log, "drain", 7)
+
+
+# TRANSIENTS
+# Both tops are cells/tobquad.spice; the model's has its core instance replaced by
+# the Verilog-A core, which also takes the band pin.
+
+def model_top(card):
+    top = (ROOT / "cells" / "tobquad.spice").read_text()
+    pattern = re.compile(r"^XC (.*?)\n\+ (.*?) tobquad_core$", re.MULTILINE)
+    if not pattern.search(top):
+        raise MeasError("cells/tobquad.spice: the core instance line was not found")
+    top = pattern.sub(r"NC \1\n+ \2 band tobquad_core_fit", top)
+    return f"{card}\n{top}"
+
+
+def transient(folder, env, name, top, band, vtune):
+    vdd = env["vdd"]
+    lines = [f"{name}: band {band}, vtune {vtune}", f".include {env['header']}",
+             f".include {env['netlist']}", top,
+             f".param band_level={band} band_to={band} band_at=1 tune_level={vtune}",
+             ".param en_start=1 en_at=0.1n off_at=1 off_for=2n",
+             f".include {ROOT / 'benches' / 'tobquad_pins.inc'}", KICK,
+             control(f"tran 2p {TRANSIENT_NS}n 0 2p\n"
+                     "let tank_i = v(xdut.di_p)-v(xdut.di_n)\n"
+                     "let tank_q = v(xdut.dq_p)-v(xdut.dq_n)\n"
+                     "let di_p = v(xdut.di_p)\nlet gi_p = v(xdut.gi_p)\n"
+                     "let si_p = v(xdut.si_p)\nlet ti = v(xdut.ti)\n"
+                     f"wrdata {name}.txt tank_i tank_q di_p gi_p si_p ti")]
+    text = "\n".join(lines).replace("{vdd}", str(vdd))
+    run(folder, name, text)
+    table = read_wrdata(Path(folder) / f"{name}.txt", "time", 200)
+    t, tank_i, tank_q = table["time"], table["tank_i"], table["tank_q"]
+    if np.ptp(tank_i[t > t[-1] - 3e-9]) < 0.1:
+        raise MeasError(f"{name}: tank I does not oscillate")
+    return frequency(t, tank_i), np.ptp(tank_i[t > t[-1] - 3e-9])

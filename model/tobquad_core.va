@@ -1,0 +1,284 @@
+// Behavioural model of tobquad_core: two cross-coupled tanks, their pairs, tails, varactors, bank and S2 networks.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Charge of a drain node at vd, with u = vd - (1 + kbody) vtune
+`define DRAIN_CHARGE(vd, u) ( \
+    cd0 * (vd) + 0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
+    + a0 * step_charge(u, ustep, wstep) \
+    + a1 * step_charge(u, ustep + dustep, wstep) \
+    + a2 * step_charge(u, ustep + 2 * dustep, wstep) \
+    + a3 * step_charge(u, ustep + 3 * dustep, wstep) \
+    + a4 * step_charge(u, ustep + 4 * dustep, wstep) \
+    + a5 * step_charge(u, ustep + 5 * dustep, wstep) \
+    + a6 * step_charge(u, ustep + 6 * dustep, wstep) \
+    + a7 * step_charge(u, ustep + 7 * dustep, wstep) \
+    + a8 * step_charge(u, ustep + 8 * dustep, wstep) \
+    + a9 * step_charge(u, ustep + 9 * dustep, wstep) \
+    + a10 * step_charge(u, ustep + 10 * dustep, wstep) \
+    + a11 * step_charge(u, ustep + 11 * dustep, wstep) \
+    + e0 * step_charge(vd, vstep, wdrain) \
+    + e1 * step_charge(vd, vstep + dvstep, wdrain) \
+    + e2 * step_charge(vd, vstep + 2 * dvstep, wdrain) \
+    + e3 * step_charge(vd, vstep + 3 * dvstep, wdrain) \
+    + e4 * step_charge(vd, vstep + 4 * dvstep, wdrain) \
+    + e5 * step_charge(vd, vstep + 5 * dvstep, wdrain) \
+    + e6 * step_charge(vd, vstep + 6 * dvstep, wdrain) \
+    + e7 * step_charge(vd, vstep + 7 * dvstep, wdrain))
+
+module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, sq_p, sq_n,
+                    ti, tq, nb_core, en, vtune, sw, swb, vss, band);
+    inout di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, sq_p, sq_n;
+    inout ti, tq, nb_core, en, vtune, sw, swb, vss, band;
+    electrical di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, sq_p, sq_n;
+    electrical ti, tq, nb_core, en, vtune, sw, swb, vss, band;
+    electrical xi_p, xi_n, xq_p, xq_n, bi, bq;
+
+    // TAIL
+    parameter real itail = 2.5e-3 from (0:inf);      // each tail, at its operating point
+    parameter real lambda_tail = 0 from [0:inf);     // 1/V, about vtail0
+    parameter real vtail0 = 0.65;
+    parameter real vsat_tail = 0.1 from (0:inf);     // knee of the tail's compliance
+    parameter real ctail = 0.2e-12 from [0:inf);
+    parameter real ven = 0.6;                        // en threshold
+
+    // PAIR CURRENT
+    // Each device on its own: the S2 winding and the MIM keep the two sources
+    // apart, so neither device's current follows the other's gate. A square law
+    // smoothed into weak inversion, softened by velocity saturation (theta), times
+    // the output's tanh knee, which widens with the overdrive.
+    parameter real kcm = 0.03 from (0:inf);          // A/V^2
+    parameter real vth = 0.45;
+    parameter real nvt = 0.04 from (0:inf);
+    parameter real theta = 0 from [0:inf);           // 1/V
+    parameter real vdsat = 0.05 from [0:inf);
+    parameter real kvdsat = 0.5 from [0:inf);
+    parameter real lambda = 0 from [0:inf);
+    parameter real gamma = 0 from [0:inf);           // body effect: gmb / gm
+
+    // PAIR CHARGE
+    // Ward-Dutton partition of a channel charge cch*vgst, with the pinch-off set at
+    // kdsat*vgst by velocity saturation; overlap and junctions are linear.
+    parameter real cch = 300e-15 from [0:inf);
+    parameter real vthq = 0.35;
+    parameter real nvtq = 0.04 from (0:inf);
+    parameter real kdsat = 0.5 from (0:2];
+    parameter real cgdo = 80e-15 from [0:inf);
+    parameter real cgso = 80e-15 from [0:inf);
+    parameter real kgdo = 0;                         // F/V, overlap against vgd
+    parameter real kgso = 0;                         // F/V, overlap against vgs
+    parameter real cgb = 10e-15 from [0:inf);
+    parameter real cds = 0 from [0:inf);
+
+    // DRAIN NODE
+    // Varactors and the rest of the node to ground, as a constant, a slope and tanh
+    // steps: twelve in the varactors' gate-to-channel voltage, whose threshold rises
+    // with vtune by body effect (kbody), and eight in vd for the pair's drain.
+    parameter real cd0 = 600e-15 from [0:inf);
+    parameter real cd1 = 0;                          // F/V
+    parameter real vd0 = 1.2;
+    parameter real kbody = 0;
+    parameter real wstep = 0.1 from (0:inf);
+    parameter real ustep = -0.3;                     // first step in u
+    parameter real dustep = 0.1 from (0:inf);
+    parameter real a0 = 0, a1 = 0, a2 = 0, a3 = 0, a4 = 0, a5 = 0;
+    parameter real a6 = 0, a7 = 0, a8 = 0, a9 = 0, a10 = 0, a11 = 0;
+    parameter real wdrain = 0.15 from (0:inf);
+    parameter real vstep = 0.6;                      // first step in vd
+    parameter real dvstep = 0.15 from (0:inf);
+    parameter real e0 = 0, e1 = 0, e2 = 0, e3 = 0, e4 = 0, e5 = 0, e6 = 0, e7 = 0;
+
+    // ACROSS THE DRAINS AND THE BANK
+    // Fixed MIM and wiring across each tank; the bank adds its series MIM and
+    // switch when band is low (bank on), or the switch's off capacitance.
+    parameter real cx = 180e-15 from [0:inf);
+    parameter real cbank_on = 90e-15 from [0:inf);
+    parameter real rbank_on = 10 from (0:inf);
+    parameter real cbank_gnd = 20e-15 from [0:inf);  // per drain, bank on
+    parameter real vband = 0.6;
+
+    // GATE AND SOURCE NETWORK
+    parameter real cg0 = 10e-15 from [0:inf);        // gate wiring to ground
+    parameter real rs = 9.2 from (0:inf);            // rsil at each S2 end
+    parameter real cxs = 0.7e-12 from [0:inf);       // MIM across the sources
+    parameter real cs0 = 50e-15 from [0:inf);        // source wiring to ground
+
+    // CROSS COUPLING OF THE WIRING
+    parameter real cdg_x = 0 from [0:inf);           // drain to the other gate
+    parameter real cds_x = 0 from [0:inf);           // drain to the other source
+    parameter real cgs_x = 0 from [0:inf);           // gate to the other source
+    parameter real cgg_x = 0 from [0:inf);           // gate to gate
+
+    // TANK LOSS
+    // Varactor channels and wiring, as a conductance across each tank at the
+    // oscillation frequency; it carries no DC, since the drains sit at one level
+    parameter real gloss = 0 from [0:inf);
+
+    real on_en, on_bank, cbank_across;
+
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
+
+    analog function real lncosh;
+        input x;
+        real x;
+        lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
+    endfunction
+
+    // Drain current of one device of a pair
+    analog function real pair_current;
+        input vgs, vds, kcm, vth, nvt, theta, vdsat, kvdsat, lambda;
+        real vgs, vds, kcm, vth, nvt, theta, vdsat, kvdsat, lambda;
+        real vov, vpos;
+        begin
+            vov = nvt * softplus((vgs - vth) / nvt);
+            vpos = max(vds, 0);
+            pair_current = 0.5 * kcm * vov * vov / (1 + theta * vov)
+                * tanh(vpos / (vdsat + kvdsat * vov)) * (1 + lambda * vpos);
+        end
+    endfunction
+
+    // Intrinsic channel charge of one device: select 0 for the gate, 1 for the drain
+    analog function real channel_charge;
+        input select, vgs, vds, cch, vthq, nvtq, kdsat;
+        integer select;
+        real vgs, vds, cch, vthq, nvtq, kdsat;
+        real vgst, vsat, vpos, vdse, alpha, qi, qd;
+        begin
+            vgst = nvtq * softplus((vgs - vthq) / nvtq);
+            vsat = kdsat * vgst + 1e-3;
+            vpos = 0.5 * (vds + sqrt(vds * vds + 1e-4));
+            vdse = 0.5 * (vpos + vsat - sqrt((vpos - vsat) * (vpos - vsat) + 1e-4));
+            alpha = 1 - vdse / vsat;
+            qi = -cch * vgst * 2 / 3 * (1 + alpha + alpha * alpha) / (1 + alpha);
+            qd = -cch * vgst * (4 + 8 * alpha + 12 * alpha * alpha + 6 * alpha * alpha * alpha)
+                / (15 * (1 + alpha) * (1 + alpha));
+            channel_charge = (select == 0) ? -qi : qd;
+        end
+    endfunction
+
+    // Charge of one tanh step in capacitance, centred on centre
+    analog function real step_charge;
+        input x, centre, width;
+        real x, centre, width;
+        step_charge = 0.5 * (x + width * lncosh((x - centre) / width));
+    endfunction
+
+    analog begin
+        on_en = 0.5 * (1 + tanh((V(en, vss) - ven) / 0.03));
+        on_bank = 0.5 * (1 - tanh((V(band, vss) - vband) / 0.03));
+
+        // TAILS
+        I(ti, vss) <+ on_en * itail * tanh(max(V(ti, vss), 0) / vsat_tail)
+            * (1 + lambda_tail * (V(ti, vss) - vtail0));
+        I(tq, vss) <+ on_en * itail * tanh(max(V(tq, vss), 0) / vsat_tail)
+            * (1 + lambda_tail * (V(tq, vss) - vtail0));
+        I(ti, vss) <+ ddt(ctail * V(ti, vss));
+        I(tq, vss) <+ ddt(ctail * V(tq, vss));
+
+        // PAIR I
+        I(di_p, xi_p) <+ pair_current(V(gi_p, xi_p) - gamma * (V(xi_p, vss) - vtail0),
+                                      V(di_p, xi_p), kcm, vth, nvt, theta, vdsat, kvdsat,
+                                      lambda);
+        I(di_n, xi_n) <+ pair_current(V(gi_n, xi_n) - gamma * (V(xi_n, vss) - vtail0),
+                                      V(di_n, xi_n), kcm, vth, nvt, theta, vdsat, kvdsat,
+                                      lambda);
+        I(gi_p, xi_p) <+ ddt(channel_charge(0, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
+        I(di_p, xi_p) <+ ddt(channel_charge(1, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
+        I(gi_n, xi_n) <+ ddt(channel_charge(0, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
+        I(di_n, xi_n) <+ ddt(channel_charge(1, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
+
+        // PAIR Q
+        I(dq_p, xq_p) <+ pair_current(V(gq_p, xq_p) - gamma * (V(xq_p, vss) - vtail0),
+                                      V(dq_p, xq_p), kcm, vth, nvt, theta, vdsat, kvdsat,
+                                      lambda);
+        I(dq_n, xq_n) <+ pair_current(V(gq_n, xq_n) - gamma * (V(xq_n, vss) - vtail0),
+                                      V(dq_n, xq_n), kcm, vth, nvt, theta, vdsat, kvdsat,
+                                      lambda);
+        I(gq_p, xq_p) <+ ddt(channel_charge(0, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
+        I(dq_p, xq_p) <+ ddt(channel_charge(1, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
+        I(gq_n, xq_n) <+ ddt(channel_charge(0, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
+        I(dq_n, xq_n) <+ ddt(channel_charge(1, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
+
+        // OVERLAP, JUNCTIONS, GATE WIRING
+        I(gi_p, di_p) <+ ddt(cgdo * V(gi_p, di_p) + 0.5 * kgdo * V(gi_p, di_p) * V(gi_p, di_p));
+        I(gi_n, di_n) <+ ddt(cgdo * V(gi_n, di_n) + 0.5 * kgdo * V(gi_n, di_n) * V(gi_n, di_n));
+        I(gq_p, dq_p) <+ ddt(cgdo * V(gq_p, dq_p) + 0.5 * kgdo * V(gq_p, dq_p) * V(gq_p, dq_p));
+        I(gq_n, dq_n) <+ ddt(cgdo * V(gq_n, dq_n) + 0.5 * kgdo * V(gq_n, dq_n) * V(gq_n, dq_n));
+        I(gi_p, xi_p) <+ ddt(cgso * V(gi_p, xi_p) + 0.5 * kgso * V(gi_p, xi_p) * V(gi_p, xi_p));
+        I(gi_n, xi_n) <+ ddt(cgso * V(gi_n, xi_n) + 0.5 * kgso * V(gi_n, xi_n) * V(gi_n, xi_n));
+        I(gq_p, xq_p) <+ ddt(cgso * V(gq_p, xq_p) + 0.5 * kgso * V(gq_p, xq_p) * V(gq_p, xq_p));
+        I(gq_n, xq_n) <+ ddt(cgso * V(gq_n, xq_n) + 0.5 * kgso * V(gq_n, xq_n) * V(gq_n, xq_n));
+        I(di_p, xi_p) <+ ddt(cds * V(di_p, xi_p));
+        I(di_n, xi_n) <+ ddt(cds * V(di_n, xi_n));
+        I(dq_p, xq_p) <+ ddt(cds * V(dq_p, xq_p));
+        I(dq_n, xq_n) <+ ddt(cds * V(dq_n, xq_n));
+        I(gi_p, vss) <+ ddt((cgb + cg0) * V(gi_p, vss));
+        I(gi_n, vss) <+ ddt((cgb + cg0) * V(gi_n, vss));
+        I(gq_p, vss) <+ ddt((cgb + cg0) * V(gq_p, vss));
+        I(gq_n, vss) <+ ddt((cgb + cg0) * V(gq_n, vss));
+
+        // DRAIN NODES
+        I(di_p, vss) <+ ddt(`DRAIN_CHARGE(V(di_p, vss), V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_n, vss) <+ ddt(`DRAIN_CHARGE(V(di_n, vss), V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(dq_p, vss) <+ ddt(`DRAIN_CHARGE(V(dq_p, vss), V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(dq_n, vss) <+ ddt(`DRAIN_CHARGE(V(dq_n, vss), V(dq_n, vss) - (1 + kbody) * V(vtune, vss)));
+
+        // ACROSS EACH TANK
+        I(di_p, di_n) <+ ddt(cx * V(di_p, di_n));
+        I(dq_p, dq_n) <+ ddt(cx * V(dq_p, dq_n));
+
+        // RANGE BANK
+        // The series MIM's charge follows the band pin, so its current stays a pure ddt
+        cbank_across = on_bank * cbank_on + 1e-18;
+        I(di_p, bi) <+ ddt(cbank_across * V(di_p, bi));
+        I(bi, di_n) <+ V(bi, di_n) / rbank_on;
+        I(dq_p, bq) <+ ddt(cbank_across * V(dq_p, bq));
+        I(bq, dq_n) <+ V(bq, dq_n) / rbank_on;
+        I(di_p, vss) <+ ddt(on_bank * cbank_gnd * V(di_p, vss));
+        I(di_n, vss) <+ ddt(on_bank * cbank_gnd * V(di_n, vss));
+        I(dq_p, vss) <+ ddt(on_bank * cbank_gnd * V(dq_p, vss));
+        I(dq_n, vss) <+ ddt(on_bank * cbank_gnd * V(dq_n, vss));
+
+        // S2 PHASE NETWORK
+        I(si_p, xi_p) <+ V(si_p, xi_p) / rs;
+        I(si_n, xi_n) <+ V(si_n, xi_n) / rs;
+        I(sq_p, xq_p) <+ V(sq_p, xq_p) / rs;
+        I(sq_n, xq_n) <+ V(sq_n, xq_n) / rs;
+        I(xi_p, xi_n) <+ ddt(cxs * V(xi_p, xi_n));
+        I(xq_p, xq_n) <+ ddt(cxs * V(xq_p, xq_n));
+        I(xi_p, vss) <+ ddt(cs0 * V(xi_p, vss));
+        I(xi_n, vss) <+ ddt(cs0 * V(xi_n, vss));
+        I(xq_p, vss) <+ ddt(cs0 * V(xq_p, vss));
+        I(xq_n, vss) <+ ddt(cs0 * V(xq_n, vss));
+
+        // WIRING ACROSS THE PAIRS
+        I(di_p, gi_n) <+ ddt(cdg_x * V(di_p, gi_n));
+        I(di_n, gi_p) <+ ddt(cdg_x * V(di_n, gi_p));
+        I(dq_p, gq_n) <+ ddt(cdg_x * V(dq_p, gq_n));
+        I(dq_n, gq_p) <+ ddt(cdg_x * V(dq_n, gq_p));
+        I(di_p, xi_n) <+ ddt(cds_x * V(di_p, xi_n));
+        I(di_n, xi_p) <+ ddt(cds_x * V(di_n, xi_p));
+        I(dq_p, xq_n) <+ ddt(cds_x * V(dq_p, xq_n));
+        I(dq_n, xq_p) <+ ddt(cds_x * V(dq_n, xq_p));
+        I(gi_p, xi_n) <+ ddt(cgs_x * V(gi_p, xi_n));
+        I(gi_n, xi_p) <+ ddt(cgs_x * V(gi_n, xi_p));
+        I(gq_p, xq_n) <+ ddt(cgs_x * V(gq_p, xq_n));
+        I(gq_n, xq_p) <+ ddt(cgs_x * V(gq_n, xq_p));
+
+        I(gi_p, gi_n) <+ ddt(cgg_x * V(gi_p, gi_n));
+        I(gq_p, gq_n) <+ ddt(cgg_x * V(gq_p, gq_n));
+        I(di_p, di_n) <+ gloss * V(di_p, di_n);
+        I(dq_p, dq_n) <+ gloss * V(dq_p, dq_n);
+
+        // UNUSED PINS
+        // The bank follows band, never sw and swb, and the tail is set by itail
+        I(sw, vss) <+ 1e-12 * V(sw, vss);
+        I(swb, vss) <+ 1e-12 * V(swb, vss);
+        I(nb_core, vss) <+ 1e-12 * V(nb_core, vss);
+    end
+endmodule

@@ -71,9 +71,9 @@ the cell's own row is met on its extraction.
 
 | Configuration | Cell size | Row at tt, extracted |
 |---|---|---|
-| `signoff/tobquad_core.toml` | 220.4 x 98.5 um | lead 90.04 deg (quad, whole circuit) |
-| `signoff/tobquad_buf.toml` | 41.4 x 32.6 um | swing 686 mVpp, output pole 12.95 GHz (buf bench) |
-| `signoff/tobquad_bias.toml` | 71.0 x 41.3 um | buffer tail 1.911 mA with its drain at 0.35 V (bias bench) |
+| `signoff/tobquad_core.toml` | 220.40 x 98.45 um | lead 90.04 deg (quad, whole circuit) |
+| `signoff/tobquad_buf.toml` | 41.39 x 32.41 um | swing 686 mVpp, output pole 12.95 GHz (buf bench) |
+| `signoff/tobquad_bias.toml` | 71.06 x 41.36 um | buffer tail 1.911 mA with its drain at 0.35 V (bias bench) |
 
 The planted open finger (`tests/faults/open_finger.patch`) fails LVS in the
 core's configuration, as it must. The core's plot is
@@ -191,12 +191,12 @@ lumped models with no layout.
 - The RF ports (drains, gates, S2 ends) leave on TopMetal2 at the west (I) and
   east (Q) edges; ti and tq on TopMetal2 and the control ports on Metal3 at the
   south edge.
-- The buffer (41.4 x 32.6 um) holds its input pair in one row of ten 6u
+- The buffer (41.39 x 32.41 um) holds its input pair in one row of ten 6u
   fingers (p, n, p in common centroid, a dummy at each end), the two rsil loads
   side by side, and twenty 20u tail fingers with a dummy at each end beside
   its en switch. Inputs leave on Metal5 at the west edge, outputs on Metal5 at
   the east edge.
-- The bias cell (71.0 x 41.3 um) draws exactly the schematic's fingers: the
+- The bias cell (71.06 x 41.36 um) draws exactly the schematic's fingers: the
   two 9.6u/2u mirror devices side by side, the PMOS mirror interdigitated in
   one NWell, the 36.5 um vg MIM and both rppd resistors, with every port on
   Metal3.
