@@ -134,17 +134,24 @@ on the extracted cells.
        swapped in the bias, so the band-swap fault would not move the model
        row.
      - serious
-     - Not built yet: the model is the next piece of work. It will switch its
-       bank from the band pin.
-     - pending: tobquad:spec:model, fault_band_swapped
+     - The model takes the band pin and switches its bank by the pin's
+       intended sense (band = 0, bank on); its fit drives the core's sw and
+       swb from the bench, so the bias's sw and swb reach no fitted figure.
+       With the fault planted the model bench at tt reads 7.94 % (the
+       transistors run in the other range).
+     - fault band_swapped in signoff (tests/faults/band_swapped.patch)
    * - DR11
      - A model fitted from drain C-V sweeps alone reads about 3 % high,
        because the gate load through S1 and the Miller share of Cgd move the
        frequency.
      - serious
-     - Not built yet: the model is the next piece of work. It will carry the
-       gate and source charges and the gate-drain transcapacitance.
-     - pending: tobquad:spec:model
+     - The model carries each pair device's gate, drain and source charges
+       (a Ward-Dutton channel charge with the gate-drain transcapacitance),
+       the overlaps, the gate wiring and the source MIM, fitted from 5.3 GHz
+       sweeps of the drain, gate and source nodes. Met at tt (0.419 %) and
+       slow (0.393 %); fast reads 0.765 % at the top of the high range and is
+       listed in pending with four recorded attempts.
+     - model row in signoff; runs/attempts/model_*.md
    * - DR12
      - Extracted devices lose the schematic's estimated overlap, while Magic
        adds the wiring, so the tanks move away from their bands.

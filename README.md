@@ -36,8 +36,11 @@ that run simulated the drawn core, buffers and bias as extracted (`make
 layout`, Magic's capacitance extraction, one transistor instance a finger,
 pre_layout = 0) inside the schematic top, with the transformers as lumped
 models and estimated loads on the routes between the cells; signoff marks
-every row as met on the extracted netlists. None is from the model yet.
-Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs,
+every row as met on the extracted netlists. The model row alone comes from
+the model bench run on its own, `signoff sim signoff/tobquad.toml model
+--corner tt,slow,fast` on 2026-12-23 (`runs/attempts/model_4.md`), which fits
+the Verilog-A model to the extracted core and compares both in the same top.
+The datasheet is `doc/datasheet.md`. Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs,
 85 C, 1.26 V).
 
 | Row | Limit | Worst | Where | Source |
@@ -56,7 +59,7 @@ Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs,
 | power, supply current | at most 20 mA | 13.37 mA | tt | extracted |
 | phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.67 dBc/Hz | slow | extracted (estimate) |
 | phase_noise_stretch | at most -112 dBc/Hz | -108.67 dBc/Hz, missed | slow | extracted (estimate) |
-| model, frequency against transistors | at most 0.5 % | not built | | pending |
+| model, frequency against transistors, six points | at most 0.5 % | 0.765 %, missed (tt 0.419 %, slow 0.393 %) | fast | model against extracted, pending |
 | mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.56 to 90.47 deg | tt | extracted |
 | order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.05 deg | slow | extracted |
 | order_tune (project), both ends of tuning | 86 to 94 deg | 90.03 deg | fast | extracted |
@@ -216,6 +219,36 @@ model row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`,
 `tobquad_buf` and `tobquad_bias`. That clone held every source of this
 state; the crossings record and its README text were committed after it.
 
+## Model
+
+`model/tobquad_core.va` is a Verilog-A model of the core with the core's ports
+and the band pin, built by OpenVAF (`make model`, into `build/model/`) and
+loaded through `spice.osdi`. Per tank it holds each pair device's current law
+and its gate, drain and source charges (a Ward-Dutton channel charge, the
+overlaps with their voltage slope, the body effect), the drain node's
+varactors and wiring as tanh steps in vd and in vd - vtune, the fixed MIM, the
+bank with its series loss switched by the band pin (band = 0, bank on), the S2
+rsil and MIM, and the tail as a current sink with its node capacitance.
+
+The model bench (`python3 -m model.bench`, a command bench) fits it at the
+run's corner from the extracted core held on voltage sources: DC sweeps for
+the source level, the tail and the pair's current over vgs and vds, and
+5.3 GHz `.ac` sweeps of the pair's terminal charges over a vgs-vds grid, of
+each node at the operating point in both bands, and of the drain over vd
+(-0.6 to +0.6 V about vdd) at five vtune in both bands. It then runs the model
+top (`cells/tobquad.spice` with the core instance replaced) and the
+transistor top at vtune 0.1, 0.6 and 1.1 V in each range and prints
+freq_err_pct, the largest of the six frequency errors. One corner takes 380
+to 450 s of CPU (`cpu_s`), most of it in the six transistor transients.
+Below 0.5 % at tt and slow, it misses at fast (0.765 % at the top of the high
+range), where the model's swing is 4 to 9 % high; see `runs/attempts/`.
+
+`make model-map` (outside CI) fits the model at tt, tunes it to the edges and
+centre of each band and maps phase error and image rejection against a
+capacitance step on tank Q (0 to 2 %) and the S2 winding's voltage ratio (0.5
+to 1.5 times); one 1 % step also runs on the transistors. The table is in
+`runs/model_map.md` and the plot in `doc/plots/model_map.png`.
+
 ## Benches
 
 Plain ngspice decks in `benches/`, each with a Python measurement as its post
@@ -232,6 +265,7 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 | startup | en rising at 0.5 ns in each range, vtune 0.1 V | t90_ns, lead_deg |
 | drive | secant search on vtune for 5.85 GHz in the high range | swing_mvpp, f_ghz |
 | pnoise | search for 5.25 GHz, then `.ac` and `.noise` on an open-loop copy | pn_1mhz_dbc, ql, rp_ohm, noise_factor, amp_v |
+| model (command) | fit of the model at the corner, then six transients on each top | freq_err_pct, f_transistors_*, f_model_*, err_*, swing_ratio_*, fit_*, cpu_s |
 
 `benches/blocks/` holds the buffer and bias block benches and `benches/headroom.sp` reads every tail's Vds - Vdsat at the operating point of the whole circuit. They run through `benches/crossings.toml` (`make blocks`, `make crossings`). headroom and the buffer's operating point (`buf_op`) probe devices, which the extracted netlists renumber, so they run on the schematic.
 
