@@ -207,6 +207,9 @@ def _plot(rows, png):
     axes[0].set_ylabel("phase error (deg)")
     axes[1].set_xlabel("dC/C on tank Q (%)")
     axes[1].set_ylabel("image rejection (dB)")
+    # with no step the error is below a hundredth of a degree and the rejection
+    # only numerical, so the axis stops at 60 dB
+    axes[1].set_ylim(10, 60)
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=5, ncol=2)
