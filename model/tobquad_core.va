@@ -59,7 +59,8 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
     // PAIR CHARGE
     // Ward-Dutton partition of a channel charge cch*vgst, with the pinch-off set at
-    // kdsat*vgst by velocity saturation; overlap and junctions are linear.
+    // kdsat*vgst by velocity saturation; the overlaps have a slope against their
+    // own voltage, and the rest is linear.
     parameter real cch = 300e-15 from [0:inf);
     parameter real vthq = 0.35;
     parameter real nvtq = 0.04 from (0:inf);
@@ -90,8 +91,8 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real e0 = 0, e1 = 0, e2 = 0, e3 = 0, e4 = 0, e5 = 0, e6 = 0, e7 = 0;
 
     // ACROSS THE DRAINS AND THE BANK
-    // Fixed MIM and wiring across each tank; the bank adds its series MIM and
-    // switch when band is low (bank on), or the switch's off capacitance.
+    // cx holds the fixed MIM, the wiring and the bank with its switch off. With
+    // band low (bank on) the bank adds cbank_on through its switch, rbank_on.
     parameter real cx = 180e-15 from [0:inf);
     parameter real cbank_on = 90e-15 from [0:inf);
     parameter real rbank_on = 10 from (0:inf);
