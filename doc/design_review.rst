@@ -137,9 +137,11 @@ on the extracted cells.
      - The model takes the band pin and switches its bank by the pin's
        intended sense (band = 0, bank on); its fit drives the core's sw and
        swb from the bench, so the bias's sw and swb reach no fitted figure.
-       With the fault planted the model bench at tt reads 7.94 % (the
-       transistors run in the other range).
-     - fault band_swapped in signoff (tests/faults/band_swapped.patch)
+       With the fault planted in a copy the model bench at tt reads 7.94 %
+       (the transistors run in the other range). signoff cannot judge the
+       fault while the model row misses at fast without it, so it is pending.
+     - fault band_swapped in signoff (tests/faults/band_swapped.patch),
+       pending; the patched copy's model bench at tt
    * - DR11
      - A model fitted from drain C-V sweeps alone reads about 3 % high,
        because the gate load through S1 and the Miller share of Cgd move the

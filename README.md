@@ -79,7 +79,18 @@ the cell's own row is met on its extraction.
 | `signoff/tobquad_bias.toml` | 71.06 x 41.36 um | buffer tail 1.911 mA with its drain at 0.35 V (bias bench) |
 
 The planted open finger (`tests/faults/open_finger.patch`) fails LVS in the
-core's configuration, as it must. The core's plot is
+core's configuration, as it must. `signoff/tobquad.toml` holds the two circuit
+faults, each a patch in `tests/faults/` applied to a copy:
+
+- `s2_in_phase` joins S2_Q to pair I's sources in phase. The VCOs then lock
+  in phase (lead 0.004 deg at tt in a patched copy), and signoff sees the
+  function row fail.
+- `band_swapped` swaps sw and swb inside the bias, so the transistors run in
+  the other range while the model follows the band pin. In a patched copy the
+  model bench at tt reads 7.94 %. signoff cannot judge it while the model row
+  misses at fast without the fault, so it stays in `signoff/pending`.
+
+ The core's plot is
 `doc/plots/tobquad_core_layout.png` (`make layout-plot`).
 
 Every tail sits in saturation at the operating point: the core tail units keep
@@ -212,12 +223,13 @@ quad deck of `signoff sim` cut to one band, while other runs shared the
 machine), over the 60 s budget; see `doc/notes/extracted-transient-time.md`
 and `signoff/pending`. The record run took 19 min 34 s of wall time and
 5,134 s of CPU with `-j 5`, while `make crossings` ran beside it. One whole
-CI run, `.ci/run` in a fresh clone with an empty HOME on 2026-12-23, took
-19 min 27 s of wall time on this 8-core machine (5,374 s of user CPU), partly
-beside the crossings: 42 tests passed, SIGNOFF OPEN for `tobquad` (only the
-model row failed, and it is pending) and SIGNOFF PASS for `tobquad_core`,
-`tobquad_buf` and `tobquad_bias`. That clone held every source of this
-state; the crossings record and its README text were committed after it.
+CI run, `.ci/run` in a fresh clone of 30f2385 with an empty HOME on
+2026-12-23, took 31 min 56 s of wall time on this 8-core machine (10,188 s of
+user CPU), with no other run beside it: 42 tests passed, SIGNOFF OPEN for
+`tobquad` (the model row at fast and the band-swap fault, both pending) and
+SIGNOFF PASS for `tobquad_core`, `tobquad_buf` and `tobquad_bias`. In it the
+`tobquad` spec check took 1,206 s and its faults 547 s. Only README and
+review text was committed after that clone.
 
 ## Model
 
