@@ -1,6 +1,6 @@
-tobquad pnoise: Leeson estimate at 1 MHz from 5.25 GHz, low range
+tobquad pnoise: phase noise at 1 MHz from 5.25 GHz, Leeson and bias parts, low range
 .include ../cells/tobquad.spice
-.param band_level=0 band_to=0 band_at=1 tune_level=0.775
+.param band_level=0 band_to=0 band_at=1 tune_level=0.775 open_tune_level=0.775
 + en_start=1 en_at=0.1n off_at=1 off_for=2n
 .include tobquad_pins.inc
 
@@ -8,23 +8,31 @@ tobquad pnoise: Leeson estimate at 1 MHz from 5.25 GHz, low range
 Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 
 * OPEN-LOOP COPY
-* The same blocks at the same bias with the pair gates held at vg, so .ac and
-* .noise see the loaded tank and the devices' noise without the negative
-* resistance. Each gate winding drives a replica of its pair gate instead.
+* The same blocks and routes at the same bias with the pair gates held at vg,
+* so .ac and .noise see the loaded tank and the devices' noise without the
+* negative resistance. Each gate winding drives a replica of its pair gate
+* instead. The copy has its own vtune, which is searched until its resonance
+* equals the carrier, because its varactors sit at the operating point while the
+* oscillating tank sees their capacitance averaged over the swing.
+Vtuneo otune_src 0 {open_tune_level}
+Ctuneo otune_src 0 100p
+Rtuneo otune_src ovtune 10k
 Irefo vdd irefo 100u
-XOTI odi_p odi_n vdd ogi_n ogi_p ovg osq_p osq_n otq tobquad_xfmr
-XOTQ odq_p odq_n vdd ogq_n ogq_p ovg osi_n osi_p oti tobquad_xfmr
-XOC odi_p odi_n odq_p odq_n ovg ovg ovg ovg osi_p osi_n osq_p osq_n oti otq onb_core en vtune
-+ osw oswb 0 tobquad_core
+XOTI odi_p odi_n vdd ogi_n ogi_p ovg ocoil_sq_p ocoil_sq_n ocoil_tq tobquad_xfmr
+XOTQ odq_p odq_n vdd ogq_n ogq_p ovg ocoil_si_n ocoil_si_p ocoil_ti tobquad_xfmr
+XOR ocoil_si_p ocoil_si_n ocoil_sq_p ocoil_sq_n ocoil_ti ocoil_tq osi_p osi_n osq_p osq_n oti otq
++ odi_p odi_n odq_p odq_n ogi_p ogi_n ogq_p ogq_n 0 tobquad_routes
+XOC odi_p odi_n odq_p odq_n ovg ovg ovg ovg osi_p osi_n osq_p osq_n oti otq onb_core oen_sw
++ ovtune osw oswb 0 tobquad_core
 XOGip oti ogi_p oti 0 sg13_lv_nmos w=192u l=0.13u ng=16
 XOGin oti ogi_n oti 0 sg13_lv_nmos w=192u l=0.13u ng=16
 XOGqp otq ogq_p otq 0 sg13_lv_nmos w=192u l=0.13u ng=16
 XOGqn otq ogq_n otq 0 sg13_lv_nmos w=192u l=0.13u ng=16
-XOB0 odi_p odi_n olo0_p olo0_n onb_buf en vdd 0 tobquad_buf
-XOB90 odq_p odq_n olo90_p olo90_n onb_buf en vdd 0 tobquad_buf
-XOB180 odi_n odi_p olo180_p olo180_n onb_buf en vdd 0 tobquad_buf
-XOB270 odq_n odq_p olo270_p olo270_n onb_buf en vdd 0 tobquad_buf
-XOBI irefo band onb_core onb_buf ovg osw oswb vdd 0 tobquad_bias
+XOB0 odi_p odi_n olo0_p olo0_n onb_buf oen_sw vdd 0 tobquad_buf
+XOB90 odq_p odq_n olo90_p olo90_n onb_buf oen_sw vdd 0 tobquad_buf
+XOB180 odi_n odi_p olo180_p olo180_n onb_buf oen_sw vdd 0 tobquad_buf
+XOB270 odq_n odq_p olo270_p olo270_n onb_buf oen_sw vdd 0 tobquad_buf
+XOBI irefo band en oen_sw onb_core onb_buf ovg osw oswb vdd 0 tobquad_bias
 Iprobe odi_n odi_p dc 0 ac 1
 
 .options method=gear reltol=1e-4
@@ -32,6 +40,16 @@ Iprobe odi_n odi_p dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* SEARCH STATE
+* Vectors made before the first analysis live in the const plot and outlive every
+* reset; one first made after an analysis vanishes with that analysis's plot.
+let carrier = 0
+let iref_set = 90e-6
+let open_prev = 0
+let open_now = 0
+let open_run = 0
+let f_open_prev = 0
 
 * SECANT SEARCH ON VTUNE FOR 5.25 GHZ
 let target = 5.25e9
@@ -74,10 +92,77 @@ while step < 7
   let f_prev = f_run
   let step = step + 1
 end
+let carrier = f_run
 let tank_i = v(xdut.di_p)-v(xdut.di_n)
 wrdata pnoise.txt tank_i
 
-* TANK AND NOISE AT THE SAME VTUNE
+* PUSHING
+* iref 10 uA either side of 100 uA at the carrier's vtune. reset drops an
+* alter, so the current is set after it.
+foreach side lo hi
+  reset
+  alter @Iref[dc]=$&iref_set
+  tran 2p 20n 0 2p
+  let tank_i = v(xdut.di_p)-v(xdut.di_n)
+  let iref = @Iref[dc] + 0*time
+  wrdata pnoise_push_{$side}.txt tank_i iref
+  let iref_set = iref_set + 20e-6
+end
+
+* SECANT SEARCH ON THE OPEN-LOOP VTUNE FOR THE CARRIER
+* The resonance is where Im Z of the copy's tank falls through zero. A sweep with
+* no such crossing gives 0 and ends the search, and the measurement refuses it.
+let open_prev = tune_run
+let open_now = tune_run + 0.05
+if open_now > 1.1
+  let open_now = tune_run - 0.05
+end
+let f_open_prev = 0
+let step = 0
+while step < 8
+  let open_run = open_now
+  if step = 0
+    let open_run = open_prev
+  end
+  alterparam open_tune_level=$&open_run
+  reset
+  ac lin 301 4g 7g
+  let zim = imag(v(odi_p)-v(odi_n))
+  let f_open = 0
+  let point = 0
+  while point < length(zim) - 1
+    if zim[point] >= 0 and zim[point+1] < 0
+      let f_open = real(frequency[point]) + zim[point]/(zim[point] - zim[point+1])*real(frequency[point+1] - frequency[point])
+    end
+    let point = point + 1
+  end
+  echo pnoise open loop: vtune $&open_run f $&f_open
+  if f_open = 0
+    break
+  end
+  if step > 0
+    if abs(f_open - carrier) < 2e-5*carrier
+      break
+    end
+    let slope = (f_open - f_open_prev)/(open_now - open_prev)
+    let open_next = open_now + (carrier - f_open)/slope
+    if open_next > 1.1
+      let open_next = 1.1
+    end
+    if open_next < 0.1
+      let open_next = 0.1
+    end
+    if abs(open_next - open_now) < 1e-6
+      break
+    end
+    let open_prev = open_now
+    let open_now = open_next
+  end
+  let f_open_prev = f_open
+  let step = step + 1
+end
+
+* TANK AND NOISE AT THE CARRIER
 * reset first: after a transient, op starts from its last state and lands wrong
 reset
 op
@@ -89,5 +174,15 @@ noise v(odi_p,odi_n) Iprobe lin 201 4.5g 6g
 setplot previous
 let onoise = onoise_spectrum
 wrdata pnoise_noise.txt onoise
+
+* BIAS NOISE AT THE TAIL GATES
+* From 1 kHz, far below the nb_core filter's pole, so that the measurement reads
+* the DC gain from iref at the bottom of the sweep
+alter @Iref[acmag]=1
+noise v(xdut.nb_core) Iref dec 10 1k 100meg
+setplot previous
+let onoise = onoise_spectrum
+let inoise = inoise_spectrum
+wrdata pnoise_bias.txt onoise inoise
 .endc
 .end

@@ -1,11 +1,7 @@
 tobquad quad: four phases in both ranges, each at the centre of its band
 .include ../cells/tobquad.spice
 
-* BAND CENTRES
-* vtune of 5.25 GHz (band 0) and 5.79 GHz (band 1) at tt, extracted core, buffers and bias
-.param tune_b0=0.788 tune_b1=0.883
-
-.param band_level=0 band_to=0 band_at=1 tune_level=tune_b0
+.param band_level=0 band_to=0 band_at=1 tune_level=0.788
 + en_start=1 en_at=0.1n off_at=1 off_for=2n
 .include tobquad_pins.inc
 
@@ -25,12 +21,61 @@ Ireplica replica_bottom 0 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* BAND CENTRES
+* 5.25 GHz (band 0) and 5.7875 GHz (band 1). The search starts from the vtune of
+* each centre at tt with the drawn cells extracted and moves by secant steps,
+* clamped to the pin's 0.1 to 1.1 V. Every run is a whole record timed over 20
+* cycles from 20 ns, and the last one is written; the measurement prints the
+* frequency it reached.
+let target_b0 = 5.25e9
+let target_b1 = 5.7875e9
+let start_b0 = 0.788
+let start_b1 = 0.869
 foreach level 0 1
   alterparam band_level=$level
   alterparam band_to=$level
-  alterparam tune_level=tune_b{$level}
-  reset
-  tran 2p 25n 0 2p
+  let target = target_b{$level}
+  let tune_now = start_b{$level}
+  let tune_prev = 0
+  let f_prev = 0
+  let step = 0
+  while step < 6
+    alterparam tune_level=$&tune_now
+    reset
+    tran 2p 25n 0 2p
+    meas tran edge_a when v(xdut.di_p)=v(xdut.di_n) rise=1 td=20n
+    meas tran edge_b when v(xdut.di_p)=v(xdut.di_n) rise=21 td=20n
+    let f_run = 20/(edge_b - edge_a)
+    echo quad search: band $level vtune $&tune_now f $&f_run
+    if abs(f_run - target) < 5e6
+      break
+    end
+
+    * first step from the slope near the centres, about 1.2 GHz/V, then secant
+    let slope = 1.2e9
+    if step > 0
+      let slope = (f_run - f_prev)/(tune_now - tune_prev)
+    end
+    let tune_next = tune_now + (target - f_run)/slope
+    if tune_next > 1.1
+      let tune_next = 1.1
+    end
+    if tune_next < 0.1
+      let tune_next = 0.1
+    end
+
+    * A search pinned at a clamp would divide by zero next; the last run stays the record
+    if abs(tune_next - tune_now) < 1e-6
+      break
+    end
+    let tune_prev = tune_now
+    let f_prev = f_run
+    let tune_now = tune_next
+    let step = step + 1
+  end
+  echo "vtune_v = $&tune_now"
+
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let lo180 = v(lo180_p)-v(lo180_n)

@@ -13,11 +13,12 @@ XLOADP vdd outn vss rsil w=1.5u l=31u
 XLOADN vdd outp vss rsil w=1.5u l=31u
 
 * TAIL
-* Twenty 20u/0.8u fingers, 20 times the bias block's 20u/0.8u diode: 2 mA. The en
-* switch sits below the tail, so nb_buf stays biased and the buffers start with the
-* core. Its 90 mV also degenerates the mirror (the diode stands on a replica of it),
-* which holds the tail within 4.5 % of the ratio while its Vds moves from 0.28 V at
-* slow to 0.5 V at fast.
-XTAIL tail nb_buf tail_low vss sg13_lv_nmos w=400u l=0.8u ng=20   $ 70 mV above Vdsat at ss, 1.14 V, 85 C
-XEN tail_low en vss vss sg13_lv_nmos w=16u l=0.13u ng=2   $ about 90 mV at 2 mA
+* Twenty 20u/0.8u fingers on the bias block's 400 uA diode: 2 mA. The en switch
+* sits above the tail, so the tail rests at Vds = 0 while en is low and nb_buf
+* stays biased. The device below the tail is always on. Its 90 mV degenerates
+* the mirror (the diode stands on a replica of it), which holds the tail within
+* 5 % of the ratio while its Vds moves from 0.28 V at slow to 0.5 V at fast.
+XEN tail en mid vss sg13_lv_nmos w=160u l=0.13u ng=8   $ about 30 mV at 2 mA; 20u fingers, static gate
+XTAIL mid nb_buf tail_low vss sg13_lv_nmos w=400u l=0.8u ng=20
+XDEG tail_low vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=2   $ about 90 mV at 2 mA
 .ends tobquad_buf

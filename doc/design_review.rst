@@ -5,8 +5,10 @@ The plan was reviewed before and during the first circuit. The first round
 found DR1 to DR9 by working cases by hand. R1 to R4 came later, also from
 reading, and were checked against the first transistor-level circuit. After
 that circuit landed, the plan for layout and model was reviewed again (DR10 to
-DR14), partly from the landed circuit's operating point. Each case is listed
-with the fix we made and the test or run that covers it.
+DR14), partly from the landed circuit's operating point. A third round read the
+drawn and extracted circuit, the model and the waveforms of a CI run (DR15 to
+DR22). Each case is listed with the fix we made and the test or run that covers
+it.
 
 A run named "signoff" is ``signoff run signoff/tobquad.toml``, which simulates
 the extracted core, buffers and bias inside the schematic top; "signoff core" is ``signoff run
@@ -66,8 +68,8 @@ on the extracted cells.
    * - DR6
      - Matched tails need large gates, which slowed enable.
      - serious
-     - nb_core stays biased; en switches sit in series above the core tails
-       and below the buffer tails. Each core tail is eight repeated 30u/2u
+     - nb_core stays biased; en switches sit in series above the core and
+       buffer tails (DR15, DR16). Each core tail is eight repeated 30u/2u
        units (480 um^2); the quadrature error is 0.76 deg at mean + 3 sigma
        over 30 samples with the extracted cells.
      - mismatch bench (30 samples), startup bench
@@ -170,8 +172,9 @@ on the extracted cells.
      - serious
      - Core tails of eight 30u/2u units in 10u fingers under a 120u en switch,
        25 times a 9.6u/2u reference (2.5 mA, set against the 1.6 V drain peak
-       at fast); buffer tails of twenty 20u/0.8u fingers with the en switch
-       below the mirror and a 1 um replica under its diode. Rows hold
+       at fast); buffer tails of twenty 20u/0.8u fingers on an always-on
+       degeneration device with a replica under their diode, the en switch
+       above them (DR16). Rows hold
        each core tail and one buffer tail within 5 % of the mirror ratio at
        every corner.
      - tail_i, tail_q, tail_buf rows (signoff); headroom bench at slow and at
@@ -180,6 +183,75 @@ on the extracted cells.
      - quad ran at vtune 0.6 V, below both bands, so the function, power and
        device rows were judged off-band.
      - minor
-     - quad runs each range at the vtune of its band centre at tt with the
-       drawn cells extracted (0.788 and 0.883 V for 5.25 and 5.79 GHz).
+     - quad runs each range at the centre of its band; since DR21 it searches
+       for the vtune at each corner.
      - quad bench, every corner (signoff)
+   * - DR15
+     - With en low the core tail units sit at Vds = 0; at enable they give
+       back part of their channel charge to nb_core, which recovered through
+       10 kOhm with 75 ns. The core ran at 1.8 times its current for about
+       200 ns, and start-up was judged against that decaying envelope.
+     - serious
+     - A MOS-capacitor dummy of sixteen tail-unit fingers on nb_core takes the
+       charge back as enb falls, a 24 pF MOS capacitor dilutes what is left
+       (filter pole 450 kHz), and two inverters in the bias cell drive the
+       dummies and the switches. Start-up is judged against an en-high run of
+       the same bench. Extracted, every tail is within 0.61 % of that run's
+       10 ns after en, the envelopes within 0.66 % and the frequency within
+       0.014 % from 20 ns on, the drains at most 1.508 V during start-up;
+       t90 is 4.9 to 7.3 ns (doc/notes/enable-kick.md).
+     - startup bench, rows startup_time, startup_settled,
+       startup_frequency, startup_tails and startup_device_* (signoff);
+       startup at the crossings (make crossings)
+   * - DR16
+     - The buffer's en switch sat below its tail, so at enable the four tails
+       drew their channel charge from nb_buf, fed by 100 uA; the outputs
+       reached 90 % of their swing only 8 to 10 ns after en.
+     - serious
+     - The en switch moved above the tail, the old one stays below it
+       always on (degeneration), a dummy of eighteen 40u/0.8u fingers on
+       nb_buf is driven from enb, and nb_buf is fed 400 uA through a 1:4
+       mirror from a sink ahead of the core filter. Extracted, the outputs
+       reach 90 % of the en-high swing in 4.9 to 7.1 ns at the locked corners
+       (doc/notes/buffer-enable-starved.md).
+     - startup bench (t90 of the four outputs, startup_tails), every corner
+       (signoff); startup at ss, 1.14 V, 85 C (make crossings)
+   * - DR17
+     - The routes that carry the quadrature coupling had no inductance; 300 um
+       of TopMetal2 is 0.15 to 0.5 nH of loop beside a 0.2 nH S2 winding.
+     - serious
+     - The top's routes between coils and core are a subcircuit with each
+       S2 end and tail tap's estimated partial inductance (Grover's bar
+       formula, 0.31 and 0.19 nH), the coupling of the two ends of a pair
+       (0.7, loop 0.19 nH), Rparasitic with the skin effect and the wire
+       capacitance split between the ends. L and K are plain SPICE elements,
+       since the kit has no inductor. Extracted, I leads Q by 90.02 to
+       90.03 deg in quad, tune and order at every corner.
+     - quad, tune and order benches, every corner (signoff)
+   * - DR18
+     - The phase-noise estimate left out the bias noise, which reaches the
+       tails through frequency pushing, and read an open-loop copy resonating
+       4 % above the carrier.
+     - serious
+     - pnoise measures pushing from two transients at iref 90 and 110 uA and
+       the noise current at iref that reaches the tail gates at 1 MHz, adds
+       the bias part to Leeson's, puts the open-loop copy's own vtune on the
+       carrier and refuses a copy more than 0.1 % off it. Extracted at slow:
+       -108.93 dBc/Hz (Leeson) and -121.62 dBc/Hz (bias), -108.70 in all.
+     - pnoise bench at slow (signoff); tests/test_pnoise.py
+   * - DR21
+     - quad ran the tt vtunes at every corner, off-band at slow and fast.
+     - minor
+     - quad searches each band's centre (5.25 and 5.7875 GHz) by secant
+       steps from the tt vtunes and refuses a record more than 20 MHz off.
+     - quad bench, every corner (signoff); test_meas.py
+   * - DR22
+     - The order bench's fifth case inherited the second's quarter period,
+       the en restart began from a tank still ringing with I leading, and only
+       the 0 to 1 band change ran.
+     - minor
+     - Each case starts from the same parameters; the restart holds en low
+       for 6 ns and seeds the wrong sense 10:1 in the gap (the lead reads
+       about -93 deg as the tails return); a sixth case changes band 1 to 0,
+       whose bank takes about 15 ns to come in.
+     - order bench, six cases, every corner (signoff)

@@ -13,9 +13,12 @@ set tobquad_buf::load_l 31
 set tobquad_buf::tail_w 20
 set tobquad_buf::tail_l 0.8
 set tobquad_buf::tail_ng 20
-set tobquad_buf::en_w 8
+set tobquad_buf::en_w 20
 set tobquad_buf::en_l 0.13
-set tobquad_buf::en_ng 2
+set tobquad_buf::en_ng 8
+set tobquad_buf::deg_w 8
+set tobquad_buf::deg_l 0.13
+set tobquad_buf::deg_ng 2
 
 proc tobquad_buf::snap {value} {
     expr {round($value * 1000) / 1000.0}
@@ -51,6 +54,9 @@ proc tobquad_buf::draw {} {
     variable en_w
     variable en_l
     variable en_ng
+    variable deg_w
+    variable deg_l
+    variable deg_ng
 
     load tobquad_buf
     box values -1000 -1000 1000 1000
@@ -61,7 +67,7 @@ proc tobquad_buf::draw {} {
     box values 0 0 0 0
 
     # FLOORPLAN
-    # The tail row sits on the origin. Above it the pair row lies on the axis
+    # The tail row sits on the x axis. Above it the pair row lies on the axis
     # y = pair_y, with the p half (inp, outn, XLOADP) above the axis and the n
     # half below, and the two loads run west from the pair along that axis.
     set pitch [expr {$pair_l + 0.38}]
@@ -174,90 +180,127 @@ proc tobquad_buf::draw {} {
     }
 
     # TAIL
-    # Twenty 20u fingers and a dummy at each end in one row, in the ring of
-    # the array. The ring is widened to hold the en switch on the west side.
-    set tail [device sg13_lv_nmos w $tail_w l $tail_l nf [expr {$tail_ng + 2}] guard 1 \
-        conn_gates 0 viasrc 95 viadrn 95 set_x_to_guard 2.28]
-    place XTAIL $tail 0 0
-    set en_x [expr {-($tail_ng + 2) / 2.0 * $tail_pitch - 0.15 - 0.6 - 0.66}]
-    set switch [device sg13_lv_nmos w $en_w l $en_l nf $en_ng guard 0 conn_gates 1]
-    place XEN $switch [snap $en_x] 0
-    set ring_x [expr {($tail_ng + 2) / 2.0 * $tail_pitch + 2.28 + 0.15}]
-    set ring_y 10.59
-
-    # Tail strips: the odd ones and both end strips on tail_low, the even
-    # ones on tail. Tail keeps the drains and a narrow track near the pair.
-    set track(tail_row) {6.5 8.5}
-    set track(tail_low) {-8.5 -2.0}
-    set tail_strip0 [expr {-($tail_ng + 2) / 2.0 * $tail_pitch}]
+    # Twenty 20u fingers and a dummy at each end in one row. XEN stands at the
+    # east end of the row, under the pair, and XDEG at the west end, both in
+    # the ring of the array. The generator draws that ring symmetric about the
+    # row, so the row sits a little west to keep the ring inside the east edge.
+    set tail_x -0.4
     set count [expr {$tail_ng + 2}]
+    set tail_strip0 [expr {$tail_x - $count / 2.0 * $tail_pitch}]
+    set tail_last [expr {$tail_strip0 + $count * $tail_pitch}]
+    set en_pitch [expr {$en_l + 0.38}]
+    set en_strip0 [expr {$tail_last + 0.57}]
+    set en_x [expr {$en_strip0 + $en_ng / 2.0 * $en_pitch}]
+    set en_last [expr {$en_strip0 + $en_ng * $en_pitch}]
+    set ring_x [expr {$en_last + 0.55 - $tail_x}]
+    set deg_x [expr {$tail_strip0 - 1.41}]
+
+    set ring_y 10.59
+    set tail [device sg13_lv_nmos w $tail_w l $tail_l nf $count guard 1 conn_gates 0 \
+        viasrc 95 viadrn 95 set_x_to_guard [snap [expr {$ring_x - $count / 2.0 * $tail_pitch - 0.15}]] \
+        set_y_to_guard [snap [expr {$ring_y - $tail_w / 2.0 - 0.37}]]]
+    place XTAIL $tail [snap $tail_x] 0
+
+    # Tail strips: the odd ones and both end strips on tail_low, the even ones
+    # (drains) on mid. The mid track runs on east over XEN.
+    set track(mid) {6.5 8.5}
+    set track(tail_low) {-8.5 -2.0}
     for {set j 0} {$j <= $count} {incr j} {
         set x [expr {$tail_strip0 + $j * $tail_pitch}]
         if {$j % 2 == 1 || $j == 0 || $j == $count} {
             lassign $track(tail_low) y1 y2
         } else {
-            lassign $track(tail_row) y1 y2
+            lassign $track(mid) y1 y2
         }
         fill via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
     }
-    set tail_last [expr {$tail_strip0 + $count * $tail_pitch}]
-    lassign $track(tail_row) y1 y2
-    fill metal3 [expr {$tail_strip0 + 2 * $tail_pitch - 0.1}] $y1 [expr {$pair_x + 0.6}] $y2
-    lassign $track(tail_low) y1 y2
-    fill metal3 [expr {$en_x - 0.1}] $y1 [expr {$tail_last + 0.1}] $y2
-
-    # tail from the pair down to the tail track on metal4
-    lassign $track(tail) y1 y2
-    fill via3 [expr {$pair_x - 0.4}] [expr {$y1 + 0.1}] [expr {$pair_x + 0.4}] [expr {$y2 - 0.1}]
-    lassign $track(tail_row) t1 t2
-    fill via3 [expr {$pair_x - 0.4}] [expr {$t1 + 0.1}] [expr {$pair_x + 0.4}] [expr {$t2 - 0.1}]
-    fill metal4 [expr {$pair_x - 0.5}] $t1 [expr {$pair_x + 0.5}] $y2
 
     # Tail gate bars on metal2, contacted at both ends; nb_buf leaves from the bottom one
     set gate_x1 [expr {$tail_strip0 + 1.5 * $tail_pitch - 0.29}]
+    set gate_x2 [expr {2 * $tail_x - $gate_x1}]
     foreach sign {1 -1} {
-        fill metal2 $gate_x1 [expr {$sign * 10.075}] [expr {-$gate_x1}] [expr {$sign * 10.365}]
+        fill metal2 $gate_x1 [expr {$sign * 10.075}] $gate_x2 [expr {$sign * 10.365}]
     }
-    fill via2 -0.4 -10.32 0.4 -10.12
-    fill metal3 -0.5 $south 0.5 -10.075
+    fill via2 [expr {$tail_x - 0.4}] -10.32 [expr {$tail_x + 0.4}] -10.12
+    fill metal3 [expr {$tail_x - 0.5}] $south [expr {$tail_x + 0.5}] -10.075
 
     # Tail dummy gates join their outer strips on metal1
     foreach sign {1 -1} {
-        foreach side {1 -1} {
-            set x [expr {$side * $tail_strip0}]
+        foreach x [list $tail_strip0 $tail_last] side {1 -1} {
             fill metal1 [expr {$x - 0.15}] [expr {$sign * 9.8}] [expr {$x + 0.15}] [expr {$sign * 10.325}]
-            fill metal1 [expr {$x - 0.15}] [expr {$sign * 10.115}] [expr {$x + $side * 0.93}] \
+            fill metal1 [expr {$x - $side * 0.15}] [expr {$sign * 10.115}] [expr {$x + $side * 0.93}] \
                 [expr {$sign * 10.325}]
         }
     }
 
     # EN SWITCH
+    # Eight 20u fingers in one row, as tall as the tail. The odd strips carry
+    # tail, so the pair's common source sees four of the nine diffusion strips.
+    # Tail comes in on a metal3 plate over the lower half of the row, and mid
+    # leaves on a plate over the upper half that runs on west as the mid track.
+    set switch [device sg13_lv_nmos w $en_w l $en_l nf $en_ng guard 0 conn_gates 1]
+    place XEN $switch [snap $en_x] 0
+    set track(en_tail) {-9.85 -0.3}
+    set track(en_mid) {0.3 9.85}
+    for {set k 0} {$k <= $en_ng} {incr k} {
+        set x [expr {$en_strip0 + $k * $en_pitch}]
+        lassign $track([expr {$k % 2 ? "en_tail" : "en_mid"}]) y1 y2
+        fill via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+    }
+    foreach net {en_tail en_mid} {
+        lassign $track($net) y1 y2
+        fill metal3 [expr {$en_strip0 - 0.15}] $y1 [expr {$en_last + 0.15}] $y2
+    }
+    lassign $track(mid) y1 y2
+    fill metal3 [expr {$tail_strip0 + 2 * $tail_pitch - 0.1}] $y1 [expr {$en_last + 0.15}] $y2
+    lassign $track(tail_low) y1 y2
+    fill metal3 [expr {$deg_x - 0.1}] $y1 [expr {$tail_last + 0.1}] $y2
+
+    # tail: metal4 from the pair's track straight down onto the plate, kept
+    # 0.29 um west of the outp port stack
+    set x1 [expr {$pair_x - 1.0}]
+    set x2 [expr {$east - 1.15 - 0.29}]
+    lassign $track(en_tail) plate1 plate2
+    lassign $track(tail) y1 y2
+    fill metal4 $x1 $plate1 $x2 $y2
+    fill metal4 [expr {$en_strip0 - 0.15}] $plate1 [expr {$en_last + 0.15}] $plate2
+    fill via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [lindex $strips 10] [expr {$y2 - 0.1}]
+    fill via3 [expr {$en_strip0 - 0.05}] [expr {$plate1 + 0.1}] [expr {$en_last + 0.05}] [expr {$plate2 - 0.1}]
+
+    # en: the bottom gate bar down to the south edge
+    fill metal2 [expr {$en_x - 0.2}] [expr {$south + 0.5}] [expr {$en_x + 0.2}] -10.295
+    stack 2 3 [expr {$en_x - 0.45}] [expr {$south + 0.05}] [expr {$en_x + 0.45}] [expr {$south + 0.95}]
+
+    # DEGENERATION
     # drain on the middle strip (tail_low), sources on vss, gate bars on metal2
-    fill via2 [expr {$en_x - 0.1}] -3.5 [expr {$en_x + 0.1}] [expr {[lindex $track(tail_low) 1] - 0.05}]
+    # joined to the vdd track at the west edge
+    set degeneration [device sg13_lv_nmos w $deg_w l $deg_l nf $deg_ng guard 0 conn_gates 1]
+    place XDEG $degeneration [snap $deg_x] 0
+    fill via2 [expr {$deg_x - 0.1}] -3.5 [expr {$deg_x + 0.1}] [expr {[lindex $track(tail_low) 1] - 0.05}]
     foreach side {-1 1} {
-        set x [expr {$en_x + $side * 0.51}]
+        set x [expr {$deg_x + $side * 0.51}]
         fill via2 [expr {$x - 0.1}] -0.95 [expr {$x + 0.1}] 0.95
     }
-    fill metal3 [expr {$en_x - 0.61}] -1.0 [expr {$en_x + 0.61}] 1.0
-    fill metal1 [expr {-$ring_x - 0.08}] -1.0 [expr {$en_x - 0.51}] 1.0
+    fill metal3 [expr {$deg_x - 0.61}] -1.0 [expr {$deg_x + 0.61}] 1.0
+    fill metal1 [expr {$tail_x - $ring_x - 0.08}] -1.0 [expr {$deg_x - 0.51}] 1.0
     foreach sign {1 -1} {
-        fill metal2 [expr {$en_x - 0.355}] [expr {$sign * 4.075}] [expr {$en_x + 0.355}] \
+        fill metal2 [expr {$deg_x - 0.355}] [expr {$sign * 4.075}] [expr {$deg_x + 0.355}] \
             [expr {$sign * 4.365}]
     }
-    fill metal2 [expr {$en_x - 0.2}] [expr {$south + 0.5}] [expr {$en_x + 0.2}] -4.075
-    stack 2 3 [expr {$en_x - 0.45}] [expr {$south + 0.05}] [expr {$en_x + 0.45}] [expr {$south + 0.95}]
+    set vdd_x [expr {$load_x - $head}]
+    fill metal2 [expr {$vdd_x - 0.6}] -4.365 $deg_x -4.075
+    fill via2 [expr {$vdd_x - 0.5}] -4.32 [expr {$vdd_x + 0.5}] -4.12
 
     # SUBSTRATE
     # the pair ring joins the tail ring on metal1; vss leaves the tail ring below
     fill metal1 [expr {$pair_x + 1.6}] [expr {$ring_y - 0.08}] [expr {$pair_x + 2.6}] \
         [expr {$pair_y - 3.74}]
     set vss_x 8.0
-    fill metal1 [expr {$vss_x - 0.5}] -11.7 [expr {$vss_x + 0.5}] [expr {-$ring_y + 0.08}]
-    stack 1 3 [expr {$vss_x - 0.45}] -11.65 [expr {$vss_x + 0.45}] -10.95
-    fill metal3 [expr {$vss_x - 0.5}] $south [expr {$vss_x + 0.5}] -10.95
+    fill metal1 [expr {$vss_x - 0.5}] -11.85 [expr {$vss_x + 0.5}] [expr {-$ring_y + 0.08}]
+    stack 1 3 [expr {$vss_x - 0.45}] -11.8 [expr {$vss_x + 0.45}] -11.1
+    fill metal3 [expr {$vss_x - 0.5}] $south [expr {$vss_x + 0.5}] -11.1
 
     # vdd: both west heads to the south edge
-    set vdd_x [expr {$load_x - $head}]
     fill metal3 [expr {$vdd_x - 0.75}] $south [expr {$vdd_x + 0.75}] [expr {$pair_y + $load_dy + 0.68}]
 
     # PINS
@@ -266,7 +309,7 @@ proc tobquad_buf::draw {} {
         [list inn metal5 $west [lindex $inn_y 0] [expr {$west + 1.0}] [lindex $inn_y 1]] \
         [list outp metal5 [expr {$east - 1.15}] [lindex $track(outp) 0] $east [lindex $track(outp) 1]] \
         [list outn metal5 [expr {$east - 1.15}] [lindex $track(outn) 0] $east [lindex $track(outn) 1]] \
-        [list nb_buf metal3 -0.5 $south 0.5 [expr {$south + 1.0}]] \
+        [list nb_buf metal3 [expr {$tail_x - 0.5}] $south [expr {$tail_x + 0.5}] [expr {$south + 1.0}]] \
         [list en metal3 [expr {$en_x - 0.5}] $south [expr {$en_x + 0.5}] [expr {$south + 1.0}]] \
         [list vdd metal3 [expr {$vdd_x - 0.75}] $south [expr {$vdd_x + 0.75}] [expr {$south + 1.0}]] \
         [list vss metal3 [expr {$vss_x - 0.5}] $south [expr {$vss_x + 0.5}] [expr {$south + 1.0}]]]

@@ -2,23 +2,32 @@
 
 from contextlib import contextmanager
 
-from meas.crossings import frequency
+from meas.crossings import frequency, frequency_after, zero_crossings
 from meas.devices import device_peaks
 from meas.errors import MeasError
-from meas.leeson import kelvin, leeson_dbc, noise_factor, tank_resonance, value_at
+from meas.leeson import (bias_current_density, bias_dbc, check_at_carrier, kelvin,
+                         leeson_dbc, noise_factor, pushing, tank_resonance, total_dbc,
+                         value_at)
 from meas.phase import lead_deg, quadrature_error_deg
 from meas.pick import least, most
-from meas.settling import (check_oscillation, enable_time, startup_ns, swing_mvpp,
-                           time_mean)
+from meas.settling import (check_oscillation, cycle_mean, enable_time, envelope_error,
+                           reach_ns, swing_mvpp, time_mean)
 from meas.wrdata import read_wrdata
 
 TRANSIENT_ROWS = 200
 SWEEP_ROWS = 5
 BANDS = ("b0", "b1")
 OUTPUTS = ("lo0", "lo90", "lo180", "lo270")
+TANKS = ("tank_i", "tank_q")
+TAILS = ("tail_i", "tail_q", "tail_buf")
+SETTLED_AFTER = 20e-9
+TAIL_AFTER = 10e-9
+TAIL_CYCLES = 5
 DRIVE_GHZ = 5.85
-DRIVE_TOLERANCE_GHZ = 0.02
+TARGET_TOLERANCE_GHZ = 0.02
+CENTRE_GHZ = {"b0": 5.25, "b1": 5.7875}
 PHASE_NOISE_OFFSET = 1e6
+OPEN_LOOP_TOLERANCE = 1e-3   # open-loop resonance against the carrier, relative
 
 
 @contextmanager
@@ -83,10 +92,14 @@ def tail_ma(table, name):
 def quad(folder, env):
     tables = [transient(folder, f"quad_{band}.txt") for band in BANDS]
     figures = []
-    for table in tables:
+    for band, table in zip(BANDS, tables):
         oscillating(table, OUTPUTS + ("tank_i",))
+        f_ghz = tank_ghz(table)
+        if abs(f_ghz - CENTRE_GHZ[band]) > TARGET_TOLERANCE_GHZ:
+            raise MeasError(f"{table.path.name}: tank_i at {f_ghz:.4f} GHz, the band centre "
+                            f"is {CENTRE_GHZ[band]} +/- {TARGET_TOLERANCE_GHZ} GHz")
         vpeak, vds_peak = device_peaks(table)
-        figures += [("lead_deg", lead(table)), ("f_ghz", tank_ghz(table)),
+        figures += [("lead_deg", lead(table)), ("f_ghz", f_ghz),
                     ("swing_mvpp", least_swing(table)), ("vpeak_v", vpeak),
                     ("vds_peak_v", vds_peak)]
         figures += [(f"{name}_ma", tail_ma(table, name))
@@ -138,19 +151,52 @@ def mismatch(folder, env):
 def startup(folder, env):
     figures = []
     for band in BANDS:
+        steady = transient(folder, f"steady_{band}.txt")
         table = transient(folder, f"startup_{band}.txt")
         t, en = table["time"], table["en"]
         half_supply = (table["vdd"] if "vdd" in table
                        else environment_number(env, "SIGNOFF_VDD")) / 2
         with about(f"{table.path.name}: en"):
             enabled_at = enable_time(t, en, half_supply)
-        settling = []
-        for name in ("tank_i", "tank_q"):
-            tank = table[name]
+        oscillating(table, OUTPUTS + TANKS)
+
+        # swing against the en-high run
+        reach, settle = {}, []
+        for name in TANKS + OUTPUTS:
+            with about(f"{steady.path.name}: {name}"):
+                final = check_oscillation(steady["time"], steady[name])
             with about(f"{table.path.name}: {name}"):
-                settling.append(startup_ns(t, tank, enabled_at))
-        oscillating(table, ("lo0", "lo90"))
-        figures += [("t90_ns", most(settling)), ("lead_deg", lead(table))]
+                reach[name] = reach_ns(t, table[name], enabled_at, final)
+                settle.append(envelope_error(t, table[name], enabled_at + SETTLED_AFTER, final))
+        figures += [("t90_ns", most(reach[name] for name in TANKS)),
+                    ("t90_ns", most(reach[name] for name in OUTPUTS)),
+                    ("lead_deg", lead(table)),
+                    ("env_err_pct", 100 * most(settle))]
+
+        # frequency against the en-high run
+        with about(f"{steady.path.name}: tank_i"):
+            f_steady = frequency(steady["time"], steady["tank_i"])
+        with about(f"{table.path.name}: tank_i"):
+            f_late = frequency_after(t, table["tank_i"], enabled_at + SETTLED_AFTER)
+        figures.append(("freq_err_pct", 100 * abs(f_late / f_steady - 1)))
+
+        # tail currents over whole cycles
+        errors = []
+        for name in TAILS:
+            with about(f"{steady.path.name}: {name}"):
+                rising = zero_crossings(steady["time"], steady["tank_i"], rising=True)
+                if len(rising) < TAIL_CYCLES + 1:
+                    raise MeasError(f"{len(rising)} rising crossings, {TAIL_CYCLES + 1} needed")
+                final = cycle_mean(steady["time"], steady[name], steady["tank_i"],
+                                   rising[-1 - TAIL_CYCLES], TAIL_CYCLES)
+            with about(f"{table.path.name}: {name}"):
+                early = cycle_mean(t, table[name], table["tank_i"], enabled_at + TAIL_AFTER,
+                                   TAIL_CYCLES)
+            errors.append(abs(early / final - 1))
+        figures.append(("tail_err_pct", 100 * most(errors)))
+
+        vpeak, vds_peak = device_peaks(table, start=enabled_at)
+        figures += [("vpeak_v", vpeak), ("vds_peak_v", vds_peak)]
     return figures
 
 
@@ -158,25 +204,26 @@ def drive(folder, env):
     table = transient(folder, "drive.txt")
     oscillating(table, OUTPUTS + ("tank_i",))
     f_ghz = tank_ghz(table)
-    if abs(f_ghz - DRIVE_GHZ) > DRIVE_TOLERANCE_GHZ:
+    if abs(f_ghz - DRIVE_GHZ) > TARGET_TOLERANCE_GHZ:
         raise MeasError(f"{table.path.name}: tank_i at {f_ghz:.4f} GHz, "
-                        f"drive is judged at {DRIVE_GHZ} +/- {DRIVE_TOLERANCE_GHZ} GHz")
+                        f"drive is judged at {DRIVE_GHZ} +/- {TARGET_TOLERANCE_GHZ} GHz")
     return [("swing_mvpp", least_swing(table)), ("f_ghz", f_ghz)]
 
 
 def pnoise(folder, env):
-    # settled tank amplitude
+    # settled tank amplitude and carrier
     table = transient(folder, "pnoise.txt")
     t, tank = table["time"], table["tank_i"]
     with about(f"{table.path.name}: tank_i"):
         amplitude = check_oscillation(t, tank)
         carrier = frequency(t, tank)
 
-    # resonance, loss and loaded Q
+    # open-loop copy at the carrier: resonance, loss and loaded Q
     ac = read_wrdata(folder / "pnoise_ac.txt", "frequency", SWEEP_ROWS)
     impedance = ac["zre"] + 1j * ac["zim"]
     with about(ac.path.name):
-        f0, rp, ql = tank_resonance(ac["frequency"], impedance)
+        f_open, rp, ql = tank_resonance(ac["frequency"], impedance)
+        check_at_carrier(f_open, carrier, OPEN_LOOP_TOLERANCE)
 
     # noise factor
     noise = read_wrdata(folder / "pnoise_noise.txt", "frequency", SWEEP_ROWS)
@@ -184,12 +231,36 @@ def pnoise(folder, env):
     onoise = noise["onoise"]
     with about(noise.path.name):
         # onoise is a voltage across the open-loop tank; through Rp it is a current
-        density = value_at(noise["frequency"], onoise, f0) ** 2 / rp ** 2
+        density = value_at(noise["frequency"], onoise, f_open) ** 2 / rp ** 2
         factor = noise_factor(density, rp, temp_k)
+    leeson = leeson_dbc(PHASE_NOISE_OFFSET, carrier, ql, rp, amplitude, factor, temp_k)
 
-    phase_noise = leeson_dbc(PHASE_NOISE_OFFSET, carrier, ql, rp, amplitude, factor, temp_k)
-    return [("pn_1mhz_dbc", phase_noise), ("ql", ql), ("rp_ohm", rp),
-            ("noise_factor", factor), ("amp_v", amplitude), ("f_ghz", carrier / 1e9)]
+    # pushing from iref stepped either side of 100 uA
+    frequencies, currents = [], []
+    for side in ("lo", "hi"):
+        push = transient(folder, f"pnoise_push_{side}.txt")
+        t, tank, iref = push["time"], push["tank_i"], push["iref"]
+        with about(f"{push.path.name}: tank_i"):
+            check_oscillation(t, tank)
+            frequencies.append(frequency(t, tank))
+        if iref.max() != iref.min():
+            raise MeasError(f"{push.path.name}: iref moves within the run")
+        currents.append(float(iref[0]))
+    with about("pushing"):
+        pushing_hz_per_a = pushing(frequencies, currents)
+
+    # bias noise reaching the tails
+    bias = read_wrdata(folder / "pnoise_bias.txt", "frequency", SWEEP_ROWS)
+    with about(bias.path.name):
+        bias_noise = bias_current_density(bias["frequency"], bias["onoise"], bias["inoise"],
+                                          PHASE_NOISE_OFFSET)
+        bias_part = bias_dbc(PHASE_NOISE_OFFSET, pushing_hz_per_a, bias_noise)
+
+    return [("pn_1mhz_dbc", total_dbc(leeson, bias_part)), ("pn_leeson_dbc", leeson),
+            ("pn_bias_dbc", bias_part), ("pushing_mhz_per_ua", pushing_hz_per_a / 1e12),
+            ("bias_noise_pa_rthz", bias_noise * 1e12), ("f_open_ghz", f_open / 1e9),
+            ("ql", ql), ("rp_ohm", rp), ("noise_factor", factor), ("amp_v", amplitude),
+            ("f_ghz", carrier / 1e9)]
 
 
 BENCHES = {

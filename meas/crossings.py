@@ -27,6 +27,15 @@ def frequency(t, v, cycles=20):
     return cycles / (rising[-1] - rising[-1 - cycles])
 
 
+def frequency_after(t, v, start):
+    """Mean frequency over the whole periods from the first rising crossing at or after start."""
+    rising = zero_crossings(t, v, rising=True)
+    rising = rising[rising >= start]
+    if len(rising) < 2:
+        raise MeasError(f"{len(rising)} rising crossings after {start * 1e9:.4g} ns, two needed")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
 def half_cycles(t, v):
     """Time and signed value of the largest |v| between each pair of consecutive zero crossings."""
     above = v >= 0

@@ -13,14 +13,16 @@ PAIR_DEVICES = {
 }
 
 
-def device_peaks(columns, window=WINDOW):
+def device_peaks(columns, window=WINDOW, start=None):
     """Largest terminal-pair voltage of the core devices and largest |Vds| of the pair devices.
+
+    Taken over the last window, or from start to the end when start is given.
 
     The varactors have their gates on the drain nodes and their sources and
     drains on vtune, so |drain - vtune| is one of the terminal pairs.
     """
     t = columns["time"]
-    late = t >= t[-1] - window
+    late = t >= (t[-1] - window if start is None else start)
     tune = columns["vtune"][late]
     terminal_peaks, drain_source_peaks = [], []
     for drain_node, gate_node, source_node in PAIR_DEVICES.values():

@@ -1,4 +1,5 @@
-"""Leeson phase-noise estimate (Lee and Hajimiri's form) from the tank's AC and noise response."""
+"""Phase-noise estimate: Leeson's equation (Lee and Hajimiri's form) from the tank's AC and noise
+response, and the bias noise that reaches the tails through frequency pushing."""
 
 import numpy as np
 
@@ -65,3 +66,52 @@ def leeson_dbc(offset_hz, f0_hz, ql, rp_ohm, amplitude_v, noise_factor, temp_k):
     noise_ratio = 2 * noise_factor * BOLTZMANN * temp_k / signal_power
     shaping = 1 + (f0_hz / (2 * ql * offset_hz)) ** 2
     return float(10 * np.log10(noise_ratio * shaping))
+
+
+def check_at_carrier(f_open_hz, carrier_hz, tolerance):
+    """Refuse an open-loop resonance more than `tolerance` (relative) off the carrier."""
+    offset = (f_open_hz - carrier_hz) / carrier_hz
+    if not abs(offset) <= tolerance:
+        raise MeasError(f"open-loop resonance {f_open_hz / 1e9:.5g} GHz is {offset * 100:+.3g} % "
+                        f"off the carrier {carrier_hz / 1e9:.5g} GHz, at most "
+                        f"{tolerance * 100:.3g} % allowed")
+
+
+def pushing(frequencies_hz, currents_a):
+    """K_I = df/diref in Hz/A from two runs at different iref."""
+    (f_low, f_high), (i_low, i_high) = frequencies_hz, currents_a
+    if not i_high > i_low:
+        raise MeasError(f"iref of {i_low * 1e6:.4g} and {i_high * 1e6:.4g} uA, "
+                        "two different currents in rising order needed")
+    return float((f_high - f_low) / (i_high - i_low))
+
+
+def bias_current_density(frequency, onoise, inoise, offset_hz, flatness=1e-3):
+    """Noise current at iref, in A/sqrt(Hz), equivalent to the tail-gate noise at offset_hz.
+
+    onoise/inoise is the gain from iref to the gates. Pushing is measured at DC, so
+    the gate noise is referred through the gain at the bottom of the sweep: the
+    input-referred density at the offset would undo the bias filter. The gain at the
+    first two points must agree within `flatness`.
+    """
+    if not (np.all(onoise > 0) and np.all(inoise > 0)):
+        raise MeasError("noise densities must be positive")
+    gain = onoise / inoise
+    if abs(gain[1] - gain[0]) > flatness * gain[0]:
+        raise MeasError(f"gain from iref {gain[0]:.5g} ohm at {frequency[0]:.4g} Hz and "
+                        f"{gain[1]:.5g} ohm at {frequency[1]:.4g} Hz: the sweep does not "
+                        "start at DC")
+    return value_at(frequency, onoise, offset_hz) / float(gain[0])
+
+
+def bias_dbc(offset_hz, pushing_hz_per_a, current_density):
+    """L(df) = 10 log10[(K_I i_n)^2 / (2 df^2)] in dBc/Hz: bias noise as frequency modulation."""
+    deviation = pushing_hz_per_a * current_density
+    if not abs(deviation) > 0:
+        raise MeasError("no frequency deviation from the bias noise: pushing or noise is zero")
+    return float(10 * np.log10(deviation ** 2 / (2 * offset_hz ** 2)))
+
+
+def total_dbc(*parts_dbc):
+    """Power sum of uncorrelated phase-noise parts in dBc/Hz."""
+    return float(10 * np.log10(np.sum(10 ** (np.asarray(parts_dbc) / 10))))

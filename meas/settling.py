@@ -61,14 +61,43 @@ def enable_time(t, en, threshold):
     return float(crossings[0])
 
 
-def startup_ns(t, tank, enabled_at, window=WINDOW):
-    """Time in ns from enabled_at to the first half cycle at 90% of the settled envelope."""
-    final = check_oscillation(t, tank, window)
-    times, peaks = half_cycles(t, tank)
+def reach_ns(t, v, enabled_at, final):
+    """Time in ns from enabled_at to the first half cycle of v at 90% of final."""
+    times, peaks = half_cycles(t, v)
     reached = (times >= enabled_at) & (np.abs(peaks) >= 0.9 * final)
     if not reached.any():
-        raise MeasError("the envelope never reaches 90% of its settled value after enable")
+        raise MeasError(f"the envelope never reaches 90% of {final * 1e3:.4g} mV after enable")
     return float((times[np.argmax(reached)] - enabled_at) * 1e9)
+
+
+def envelope_error(t, v, start, final, block=1e-9):
+    """Largest deviation from final of the mean half-cycle envelope in blocks from start on, as a fraction."""
+    times, peaks = half_cycles(t, v)
+    edges = np.arange(start, t[-1] - block / 2, block)
+    if len(edges) == 0:
+        raise MeasError(f"the record ends at {t[-1] * 1e9:.4g} ns, before {start * 1e9:.4g} ns")
+    errors = []
+    for edge in edges:
+        inside = (times >= edge) & (times < edge + block)
+        if np.count_nonzero(inside) < MIN_HALF_CYCLES:
+            raise MeasError(f"{np.count_nonzero(inside)} half cycles in the block at "
+                            f"{edge * 1e9:.4g} ns, at least {MIN_HALF_CYCLES} needed")
+        errors.append(abs(np.abs(peaks[inside]).mean() / final - 1))
+    return float(max(errors))
+
+
+def cycle_mean(t, v, reference, start, cycles):
+    """Time average of v over whole periods of reference, the first rising crossing at or after start."""
+    rising = zero_crossings(t, reference, rising=True)
+    rising = rising[rising >= start]
+    if len(rising) < cycles + 1:
+        raise MeasError(f"{len(rising)} rising crossings after {start * 1e9:.4g} ns, "
+                        f"{cycles + 1} needed")
+    begin, end = rising[0], rising[cycles]
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times) / (end - begin))
 
 
 def time_mean(t, v, window=WINDOW):

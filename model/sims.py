@@ -68,7 +68,7 @@ def fixture(env, vs):
     vdd = env["vdd"]
     lines = [f".include {env['header']}", f".include {env['netlist']}",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 100u",
-             "Xb iref 0 nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
+             "Xb iref 0 vdd en_bias nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
              "Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"
              " vtune sw swb 0 tobquad_core",
              f"Ven en 0 {vdd}", f"Vsw sw 0 {vdd}", "Vswb swb 0 0", "Vtune vtune 0 0.6"]

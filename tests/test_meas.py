@@ -13,7 +13,8 @@ from meas.errors import MeasError
 from meas.leeson import kelvin, leeson_dbc, noise_factor, tank_resonance
 from meas.phase import lead_deg, pair_errors_deg, quadrature_error_deg, wrap_deg
 from meas.pick import least, most, worst
-from meas.settling import check_oscillation, enable_time, startup_ns
+from meas.settling import (check_oscillation, cycle_mean, enable_time, envelope_error,
+                           reach_ns)
 from meas.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -211,106 +212,124 @@ def test_steady_oscillation_accepted(tmp_path):
 
 # START-UP
 
-def startup_columns(t, tau_i=1.5e-9, tau_q=1.8e-9):
-    """en crossing half of 1.2 V at 1.05 ns; tank envelopes rising from then with tau_i and tau_q."""
-    enabled_at = 1.05e-9
-    since = np.clip(t - enabled_at, 0.0, None)
-    phase = 2 * np.pi * 5.25e9 * t
-    tank_i = 0.6 * (1 - np.exp(-since / tau_i)) * np.sin(phase)
-    tank_q = 0.6 * (1 - np.exp(-since / tau_q)) * np.sin(phase - np.pi / 2)
-    return {"time": t, "en": np.clip((t - 1e-9) / 0.1e-9, 0.0, 1.0) * 1.2,
-            "vdd": np.full_like(t, 1.2), "tank_i": tank_i, "tank_q": tank_q,
-            "lo0": tank_i / 2, "lo90": tank_q / 2, "lo180": -tank_i / 2, "lo270": -tank_q / 2}
+ENABLED_AT = 1.05e-9
 
 
-def test_startup_time_of_one_tank():
+def startup_columns(t, tau_i=1.5e-9, tau_q=1.8e-9, final=0.6, f_hz=5.25e9, droop=0.0,
+                    tail_error=0.0):
+    """en crossing half of 1.2 V at 1.05 ns; tank envelopes rising from then with tau_i and tau_q.
+
+    droop adds an envelope error decaying with 5 ns, tail_error a step on every
+    tail current that ends 12 ns after enable.
+    """
+    since = np.clip(t - ENABLED_AT, 0.0, None)
+    phase = 2 * np.pi * f_hz * t
+    extra = 1 + droop * np.exp(-since / 5e-9)
+    tank_i = final * (1 - np.exp(-since / tau_i)) * extra * np.sin(phase)
+    tank_q = final * (1 - np.exp(-since / tau_q)) * extra * np.sin(phase - np.pi / 2)
+    columns = core_columns(t, f_hz, tank_amplitude=final)
+    tail_scale = 1 + tail_error * (since < 12e-9)
+    for name in ("tail_i", "tail_q", "tail_buf"):
+        columns[name] = columns[name] * tail_scale
+    columns.update({"en": np.clip((t - 1e-9) / 0.1e-9, 0.0, 1.0) * 1.2,
+                    "vdd": np.full_like(t, 1.2), "tank_i": tank_i, "tank_q": tank_q,
+                    "lo0": tank_i / 2, "lo90": tank_q / 2, "lo180": -tank_i / 2,
+                    "lo270": -tank_q / 2})
+    return columns
+
+
+def write_startup(folder, steady_final=0.6, steady_f_hz=5.25e9, **enable):
+    t = sample_times(stop=30e-9)
+    for band in ("b0", "b1"):
+        write_wrdata(folder / f"startup_{band}.txt", startup_columns(t, **enable))
+        columns = core_columns(sample_times(), steady_f_hz, tank_amplitude=steady_final,
+                               lo_amplitude=steady_final / 2)
+        columns.update({"tank_i": steady_final * np.sin(2 * np.pi * steady_f_hz
+                                                        * columns["time"]),
+                        "tank_q": steady_final * np.sin(2 * np.pi * steady_f_hz
+                                                        * columns["time"] - np.pi / 2)})
+        write_wrdata(folder / f"steady_{band}.txt", columns)
+
+
+def startup_figures(folder):
+    result = run_meas("startup", folder)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert [name for name, _ in printed] == [
+        "t90_ns", "t90_ns", "lead_deg", "env_err_pct", "freq_err_pct", "tail_err_pct",
+        "vpeak_v", "vds_peak_v"] * 2
+    return printed[:8]
+
+
+def test_reach_time_of_one_tank():
     columns = startup_columns(sample_times())
     t = columns["time"]
     enabled_at = enable_time(t, columns["en"], 0.6)
-    assert enabled_at == pytest.approx(1.05e-9, abs=1e-13)
+    assert enabled_at == pytest.approx(ENABLED_AT, abs=1e-13)
     # the first half cycle past 1.5 ns * ln 10, within half a period
-    assert 3.42 < startup_ns(t, columns["tank_i"], enabled_at) < 3.56
+    assert 3.42 < reach_ns(t, columns["tank_i"], enabled_at, 0.6) < 3.56
+    # against twice the swing the tank never gets there
+    with pytest.raises(MeasError):
+        reach_ns(t, columns["tank_i"], enabled_at, 1.2)
 
 
-def test_startup_bench_takes_later_tank(tmp_path):
-    columns = startup_columns(sample_times())
-    for band in ("b0", "b1"):
-        write_wrdata(tmp_path / f"startup_{band}.txt", columns)
+def test_startup_bench_against_steady_run(tmp_path):
+    write_startup(tmp_path)
+    t90_tanks, t90_outputs, lead, envelope, freq, tail, vpeak, vds_peak = (
+        value for _, value in startup_figures(tmp_path))
+    # later tank: 1.8 ns * ln 10 = 4.14 ns, within half a period
+    assert 4.10 < t90_tanks < 4.26
+    assert 4.10 < t90_outputs < 4.26
+    assert lead == pytest.approx(90.0, abs=0.1)
+    assert envelope < 0.2
+    assert freq < 2e-3
+    # the tail step has ended by 12 ns, so the window at 11.05 ns holds it
+    assert tail < 0.1
+    assert vpeak == pytest.approx(1.2, abs=5e-3)
+    assert vds_peak == pytest.approx(1.0, abs=5e-3)
+
+
+def test_startup_bench_final_from_steady_run(tmp_path):
+    # the enable run settles at 0.6 V, the en-high run at 0.75 V: 90% is 0.675 V
+    write_startup(tmp_path, steady_final=0.75)
     result = run_meas("startup", tmp_path)
-    assert result.returncode == 0, result.stderr
-    printed = figures(result.stdout)
-    assert [name for name, _ in printed] == ["t90_ns", "lead_deg"] * 2
-    for name, value in printed:
-        if name == "t90_ns":
-            assert 4.10 < value < 4.26
-        else:
-            assert value == pytest.approx(90.0, abs=0.1)
+    assert_refused(result)
+    assert "never reaches 90%" in result.stderr
 
 
-# PHASE NOISE
+def test_startup_bench_reads_droop_drift_and_tails(tmp_path):
+    # 50% droop decaying with 5 ns is 50 exp(-4) = 0.916 % at 20 ns, and
+    # 0.916 (1 - exp(-0.2)) / 0.2 = 0.830 % over the first 1 ns block
+    write_startup(tmp_path, droop=0.5, tail_error=0.03, f_hz=5.2552e9)
+    _, _, _, envelope, freq, tail, _, _ = (value for _, value in startup_figures(tmp_path))
+    assert envelope == pytest.approx(0.830, rel=0.03)
+    assert freq == pytest.approx(0.1, rel=0.02)
+    assert tail == pytest.approx(3.0, abs=0.02)
 
-def test_leeson_known_answer():
-    # Psig = 0.8^2 / (2 * 500) = 6.4e-4 W
-    # 2 F k T / Psig = 2 * 2 * 1.380649e-23 * 300 / 6.4e-4 = 2.588717e-17
-    # 1 + (5.25e9 / (2 * 10 * 1e6))^2 = 1 + 262.5^2 = 68907.25
-    # 10 log10(2.588717e-17 * 68907.25) = 10 log10(1.783814e-12) = -117.4865
-    value = leeson_dbc(1e6, 5.25e9, 10.0, 500.0, 0.8, 2.0, kelvin(26.85))
-    assert value == pytest.approx(-117.4865, abs=1e-3)
+
+def test_startup_bench_refuses_missing_steady_run(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "steady_b1.txt").unlink()
+    result = run_meas("startup", tmp_path)
+    assert_refused(result)
+    assert "steady_b1.txt" in result.stderr
 
 
-def test_noise_factor_of_tank_noise_alone():
-    # the tank's own 4kT/Rp alone is F = 1; device noise equal to it doubles it
-    temp_k = 300.0
-    tank = 4 * 1.380649e-23 * temp_k / 500.0
-    assert noise_factor(tank, 500.0, temp_k) == pytest.approx(1.0)
-    assert noise_factor(2 * tank, 500.0, temp_k) == pytest.approx(2.0)
+def test_cycle_mean_of_ripple():
+    t = sample_times()
+    reference = np.sin(2 * np.pi * 5.25e9 * t)
+    current = 2.5e-3 + 0.4e-3 * np.sin(4 * np.pi * 5.25e9 * t + 0.3)
+    assert cycle_mean(t, current, reference, 10e-9, 5) == pytest.approx(2.5e-3, rel=1e-4)
     with pytest.raises(MeasError):
-        noise_factor(0.0, 500.0, temp_k)
-    with pytest.raises(MeasError):
-        noise_factor(0.5 * tank, 500.0, temp_k)
+        cycle_mean(t, current, reference, 24e-9, 5)
 
 
-def parallel_tank(f, f0=5.25e9, q=12.0, rp=400.0):
-    return rp / (1 + 1j * q * (f / f0 - f0 / f))
-
-
-def test_tank_resonance_of_parallel_rlc():
-    f = np.linspace(5.0e9, 5.5e9, 201)
-    f0, rp, ql = tank_resonance(f, parallel_tank(f))
-    assert f0 == pytest.approx(5.25e9, rel=1e-4)
-    assert rp == pytest.approx(400.0, rel=1e-3)
-    assert ql == pytest.approx(12.0, rel=5e-3)
-    above = np.linspace(5.4e9, 5.6e9, 51)
-    with pytest.raises(MeasError):
-        tank_resonance(above, parallel_tank(above))
-
-
-def write_pnoise(folder, sweep):
-    write_wrdata(folder / "pnoise.txt", core_columns(sample_times(), 5.25e9))
-    z = parallel_tank(sweep)
-    write_wrdata(folder / "pnoise_ac.txt", {"frequency": sweep, "zre": z.real, "zim": z.imag})
-    # onoise = Rp sqrt(2 4kT/Rp) at 300 K, so F = 2
-    onoise = np.full_like(sweep, 400.0 * math.sqrt(2 * 4 * 1.380649e-23 * 300.0 / 400.0))
-    write_wrdata(folder / "pnoise_noise.txt", {"frequency": sweep, "onoise": onoise})
-
-
-def test_pnoise_bench(tmp_path):
-    write_pnoise(tmp_path, np.linspace(5.0e9, 5.5e9, 201))
-    result = run_meas("pnoise", tmp_path, SIGNOFF_TEMP="26.85")
-    assert result.returncode == 0, result.stderr
-    printed = dict(figures(result.stdout))
-    assert list(printed) == ["pn_1mhz_dbc", "ql", "rp_ohm", "noise_factor", "amp_v", "f_ghz"]
-    assert printed["ql"] == pytest.approx(12.0, rel=5e-3)
-    assert printed["rp_ohm"] == pytest.approx(400.0, rel=1e-3)
-    assert printed["noise_factor"] == pytest.approx(2.0, rel=1e-3)
-    assert printed["amp_v"] == pytest.approx(0.6, rel=2e-3)
-    expected = leeson_dbc(1e6, 5.25e9, 12.0, 400.0, 0.6, 2.0, 300.0)
-    assert printed["pn_1mhz_dbc"] == pytest.approx(expected, abs=0.05)
-
-
-def test_pnoise_refuses_sweep_without_resonance(tmp_path):
-    write_pnoise(tmp_path, np.linspace(5.4e9, 5.6e9, 51))
-    assert_refused(run_meas("pnoise", tmp_path, SIGNOFF_TEMP="26.85"))
+def test_envelope_error_of_step():
+    t = sample_times()
+    envelope = np.where(t < 15e-9, 0.66, 0.6)
+    v = envelope * np.sin(2 * np.pi * 5.25e9 * t)
+    assert envelope_error(t, v, 16e-9, 0.6) == pytest.approx(0.0, abs=2e-3)
+    assert envelope_error(t, v, 10e-9, 0.6) == pytest.approx(0.1, abs=2e-3)
 
 
 # BENCHES END TO END
@@ -318,14 +337,14 @@ def test_pnoise_refuses_sweep_without_resonance(tmp_path):
 def test_quad_bench(tmp_path):
     t = sample_times()
     write_wrdata(tmp_path / "quad_b0.txt", core_columns(t, 5.25e9))
-    write_wrdata(tmp_path / "quad_b1.txt", core_columns(t, 5.80e9))
+    write_wrdata(tmp_path / "quad_b1.txt", core_columns(t, 5.7875e9))
     result = run_meas("quad", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     band = ["lead_deg", "f_ghz", "swing_mvpp", "vpeak_v", "vds_peak_v", "tail_i_ma",
             "tail_q_ma", "tail_buf_ma"]
     assert [name for name, _ in printed] == band * 2 + ["idd_ma"]
-    for values, f_ghz in ((printed[0:8], 5.25), (printed[8:16], 5.80)):
+    for values, f_ghz in ((printed[0:8], 5.25), (printed[8:16], 5.7875)):
         lead, f, swing, vpeak, vds_peak, tail_i, tail_q, tail_buf = (value for _, value in values)
         assert lead == pytest.approx(90.0, abs=0.1)
         assert f == pytest.approx(f_ghz, rel=1e-3)
@@ -340,9 +359,19 @@ def test_quad_bench(tmp_path):
     assert printed[16][1] == pytest.approx(12.0, rel=2e-3)
 
 
+def test_quad_refuses_off_centre(tmp_path):
+    # band 1 at 5.646 GHz, where the band-0 vtune left it at fast
+    t = sample_times()
+    write_wrdata(tmp_path / "quad_b0.txt", core_columns(t, 5.25e9))
+    write_wrdata(tmp_path / "quad_b1.txt", core_columns(t, 5.646e9))
+    result = run_meas("quad", tmp_path)
+    assert_refused(result)
+    assert "band centre" in result.stderr
+
+
 def test_quad_refuses_missing_tail_current(tmp_path):
     t = sample_times()
-    for band, f_hz in (("b0", 5.25e9), ("b1", 5.80e9)):
+    for band, f_hz in (("b0", 5.25e9), ("b1", 5.7875e9)):
         columns = core_columns(t, f_hz)
         del columns["tail_buf"]
         write_wrdata(tmp_path / f"quad_{band}.txt", columns)

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from meas.benches import mismatch
 from meas.crossings import frequency
 from meas.errors import MeasError
-from meas.settling import check_oscillation, enable_time, startup_ns
+from meas.settling import check_oscillation, enable_time, reach_ns
 from meas.wrdata import read_wrdata
 
 PLOTS = ROOT / "doc" / "plots"
@@ -169,16 +169,18 @@ def read_startup(runs):
         folder = bench_folder(runs, "startup", "startup", corner)
         for band in RANGES:
             table = read_wrdata(folder / f"startup_b{band}.txt", "time", MIN_ROWS)
+            steady = read_wrdata(folder / f"steady_b{band}.txt", "time", MIN_ROWS)
             t = table["time"]
             try:
                 enabled_at = enable_time(t, table["en"], table["vdd"] / 2)
                 tanks = {}
                 for name in ("tank_i", "tank_q"):
                     tank = table[name]
-                    final = check_oscillation(t, tank)
+                    # the final value is the settled swing of the en-high run
+                    final = check_oscillation(steady["time"], steady[name])
                     times, peaks = envelope(t, tank, 1 / frequency(t, tank))
                     tanks[name] = (times - enabled_at, peaks, final,
-                                   startup_ns(t, tank, enabled_at))
+                                   reach_ns(t, tank, enabled_at, final))
             except MeasError as error:
                 raise MeasError(f"{table.path}: {error}") from None
             envelopes[corner, band] = tanks
@@ -198,13 +200,14 @@ def plot_startup(envelopes):
             name = max(tanks, key=lambda tank: tanks[tank][3])
             _, _, final, t90 = tanks[name]
             axes.plot([t90], [0.9 * final], "o", color=COLOURS[corner])
+            axes.axhline(final, color=COLOURS[corner], linestyle=":", linewidth=0.8)
             axes.axvline(t90, color=COLOURS[corner], linestyle="--", linewidth=0.8)
             axes.annotate(f"{corner}: t90 {t90:.2f} ns", (t90, 0.9 * final),
                           xytext=(8, -14 - 12 * STARTUP_CORNERS.index(corner)),
                           textcoords="offset points", fontsize=8, color=COLOURS[corner])
         axes.set_title(f"{RANGES[band]} (band = {band}), vtune 0.1 V", fontsize=9)
         axes.set_xlabel("time from en (ns)")
-        axes.set_xlim(-0.5, 25)
+        axes.set_xlim(-0.5, 30)
         axes.grid(alpha=0.3)
     panels[0].set_ylabel("differential tank envelope (V)")
     panels[0].legend(fontsize=7, loc="lower right")

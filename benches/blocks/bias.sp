@@ -8,19 +8,27 @@ Vsense vdd vdd_bias 0
 Iref vdd_bias iref 100u
 Vband band_src 0 pwl(0 0 2n 0 2.05n {vdd})
 Rband band_src band 1k
-Xbias iref band nb_core nb_buf vg sw swb vdd_bias 0 tobquad_bias
+Xbias iref band vdd en_sw nb_core nb_buf vg sw swb vdd_bias 0 tobquad_bias
 
 * LOADS
-* tail gates of the core (7.5 pF) and of three more buffers (6.5 pF), bank switch gates
+* tail gates of the core (7.5 pF), the tails of the other three buffers on
+* their degeneration devices, bank switch gates
 XLcore nb_core 0 cap_cmim w=70.6u l=70.6u
-XLbuf nb_buf 0 cap_cmim w=65.9u l=65.9u
+XLtail1 load_top nb_buf load_low1 0 sg13_lv_nmos w=400u l=0.8u ng=20
+XLdeg1 load_low1 vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
+XLtail2 load_top nb_buf load_low2 0 sg13_lv_nmos w=400u l=0.8u ng=20
+XLdeg2 load_low2 vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
+XLtail3 load_top nb_buf load_low3 0 sg13_lv_nmos w=400u l=0.8u ng=20
+XLdeg3 load_low3 vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
+Vload load_top 0 0.35
 XLsw sw 0 cap_cmim w=18.3u l=18.3u
 
 * BUFFER TAIL
-* One buffer's tail and en switch, drain held at 0.35 V
-XMtail tail_dummy nb_buf tail_source 0 sg13_lv_nmos w=400u l=0.8u ng=20
-XMen tail_source vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
-Vtail tail_dummy 0 0.35
+* One buffer's en switch, tail and degeneration device, drain held at 0.35 V
+XMen tail en_sw tail_mid 0 sg13_lv_nmos w=160u l=0.13u ng=16
+XMtail tail_mid nb_buf tail_low 0 sg13_lv_nmos w=400u l=0.8u ng=20
+XMdeg tail_low vdd 0 0 sg13_lv_nmos w=16u l=0.13u ng=2
+Vtail tail 0 0.35
 Vhalf half 0 {vdd/2}
 
 .control
@@ -32,6 +40,7 @@ echo "ibias_ma = $&ibias_ma"
 echo "nb_core_v = $&v(nb_core)"
 echo "nb_buf_v = $&v(nb_buf)"
 echo "vg_v = $&v(vg)"
+echo "en_sw_v = $&v(en_sw)"
 echo "buffer_tail_ma = $&ibuf_ma"
 tran 5p 5n
 meas tran sw_fall_s when v(sw)=v(half) fall=1

@@ -8,7 +8,7 @@ tobquad_buf: swing at 5.85 GHz into 60 fF per side, input capacitance, pole
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_buf 0
 Iref vdd iref 100u
-Xbias iref 0 nb_core nb_buf vg sw swb vdd 0 tobquad_bias
+Xbias iref 0 vdd en_sw nb_core nb_buf vg sw swb vdd 0 tobquad_bias
 
 * TANK DRIVE
 * 0.5 V differential amplitude at DC = vdd, 50 ohm per side

@@ -8,7 +8,7 @@ tobquad_buf: tail operating point of the buffer bench
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_buf 0
 Iref vdd iref 100u
-Xbias iref 0 nb_core nb_buf vg sw swb vdd 0 tobquad_bias
+Xbias iref 0 vdd en_sw nb_core nb_buf vg sw swb vdd 0 tobquad_bias
 
 * TANK DRIVE
 * 0.5 V differential amplitude at DC = vdd, 50 ohm per side
