@@ -1,4 +1,3 @@
-import math
 import os
 import shutil
 import subprocess
@@ -16,21 +15,14 @@ from meas.pick import least, most, worst
 from meas.settling import (check_oscillation, cycle_mean, enable_time, envelope_error,
                            reach_ns)
 from meas.wrdata import read_wrdata
+from tests.helpers import ROOT, assert_refused, figures, run_meas, sample_times, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 BROKEN_CASES = ["empty.txt", "header_only.txt", "truncated.txt", "garbled_field.txt",
                 "wrong_columns.txt", "decreasing_time.txt", "nan_value.txt"]
 
 
 # HELPERS
-
-def sample_times(stop=25e-9, seed=0):
-    """Uneven steps of 2 to 3 ps, as a transient writes them."""
-    steps = np.random.default_rng(seed).uniform(2e-12, 3e-12, int(stop / 2e-12))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
-
 
 def four_phases(t, frequency_hz, lag_deg=90.0, amplitude=0.3, skew180_deg=0.0,
                 skew270_deg=0.0):
@@ -61,30 +53,6 @@ def core_columns(t, frequency_hz, tank_amplitude=0.6, lo_amplitude=0.3):
         columns[f"g{core}_n"] = columns[f"d{core}_p"]
         columns[f"s{core}_p"] = columns[f"s{core}_n"] = np.full_like(t, 0.2)
     return columns
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="% .8e")
-
-
-def run_meas(bench, folder, **env):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), **env}
-    return subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    pairs = [line.split(" = ") for line in stdout.splitlines()]
-    return [(name, float(value)) for name, value in pairs]
-
-
-def assert_refused(result):
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    assert result.stderr.strip()
 
 
 # PHASE AND FREQUENCY

@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +6,8 @@ import pytest
 from meas.errors import MeasError
 from meas.leeson import (bias_current_density, bias_dbc, check_at_carrier, kelvin, leeson_dbc,
                          noise_factor, pushing, tank_resonance, total_dbc)
+from tests.helpers import assert_refused, figures, run_meas, sample_times, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 PNOISE_FILES = ["pnoise.txt", "pnoise_ac.txt", "pnoise_noise.txt", "pnoise_push_lo.txt",
                 "pnoise_push_hi.txt", "pnoise_bias.txt"]
@@ -19,41 +15,11 @@ PNOISE_FILES = ["pnoise.txt", "pnoise_ac.txt", "pnoise_noise.txt", "pnoise_push_
 
 # HELPERS
 
-def sample_times(stop=20e-9, seed=0):
-    steps = np.random.default_rng(seed).uniform(2e-12, 3e-12, int(stop / 2e-12))
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
-
-
 def tank_columns(frequency_hz, amplitude=0.6, **extra):
-    t = sample_times()
+    t = sample_times(stop=20e-9)
     columns = {"time": t, "tank_i": amplitude * np.sin(2 * np.pi * frequency_hz * t)}
     columns.update({name: np.full_like(t, value) for name, value in extra.items()})
     return columns
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="% .8e")
-
-
-def run_meas(bench, folder, **env):
-    environment = {**os.environ, "SIGNOFF_DIR": str(folder), **env}
-    return subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(stdout):
-    pairs = [line.split(" = ") for line in stdout.splitlines()]
-    return [(name, float(value)) for name, value in pairs]
-
-
-def assert_refused(result):
-    assert result.returncode != 0
-    assert "=" not in result.stdout
-    assert result.stderr.strip()
 
 
 def parallel_tank(f, f0=5.25e9, q=12.0, rp=400.0):
