@@ -239,6 +239,35 @@ on the extracted cells.
        carrier and refuses a copy more than 0.1 % off it. Extracted at slow:
        -108.93 dBc/Hz (Leeson) and -121.62 dBc/Hz (bias), -108.70 in all.
      - pnoise bench at slow (signoff); tests/test_pnoise.py
+   * - DR19
+     - The model's current law was fitted over vds 0.2 to 0.8 V while the
+       devices swing into deep triode, the tank loss was one constant, and
+       the fit windows had moved between attempts after reading the judged
+       points; the model's swing ran 4 to 9 % high at fast.
+     - serious
+     - A charge-based law, odd in vds, with the body effect through n and
+       barrier lowering, fitted from twelve starts over a window fixed from
+       the swing before any judged run (vgs within 0.3 V of the operating
+       point and 0.2 V of the line the cross-coupled gates trace, every vds
+       from 0.02 V, up to twice the tail current); the loss a quadratic in
+       vtune for each band; the varactors' charge returned through vtune. A
+       block check of the held core under imposed sinusoids at three points
+       off the judged ones holds C within 0.28 % and G within 4.6 % at every
+       corner. The row still misses: 0.604, 0.519 and 0.688 % at tt, slow and
+       fast, with the model's swing 2 to 4 % high and its capacitance 0.5 to
+       0.8 % high under the transistors' own waveforms (pending,
+       runs/attempts/model_5.md and model_6.md).
+     - model row and rows model_check_c, model_check_g, every corner
+       (signoff)
+   * - DR20
+     - The model's phase-error map read a 1 % tank step 18 % low against the
+       transistors (2.35 against 2.87 deg).
+     - serious
+     - The model of DR19; the map's transistor check now runs a 1 % step at
+       each band's centre and holds the model to 10 % of the transistors'.
+       At tt the model reads 2.79 against 2.72 deg at 5.25 GHz (+2.6 %) and
+       3.39 against 3.19 deg at 5.7875 GHz (+6.0 %).
+     - make model-map (runs/model_map.md)
    * - DR21
      - quad ran the tt vtunes at every corner, off-band at slow and fast.
      - minor

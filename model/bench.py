@@ -12,7 +12,8 @@ from meas.errors import MeasError
 from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
-NOT_PARAMETERS = ("current_rms_pct", "id_op_ma", "charge_rms_ff", "drain_worst_ff", "ctank")
+NOT_PARAMETERS = ("current_rms_pct", "id_op_ma", "charge_rms_ff", "drain_worst_ff", "ctank",
+                  "bank_loss")
 
 
 def environment():
@@ -33,8 +34,8 @@ def fit_model(folder, env):
     vdd = env["vdd"]
 
     # OPERATING POINT
-    levels, pair, tail = sims.source_level(folder, env)
-    vs = round(fit.crossing(levels, pair - tail), 4)
+    source_levels, pair, tail = sims.source_level(folder, env)
+    vs = round(fit.crossing(source_levels, pair - tail), 4)
     params = {"vband": vdd / 2, "ven": vdd / 2}
 
     # TAIL AND PAIR CURRENT
@@ -43,18 +44,20 @@ def fit_model(folder, env):
     params["ctail"] = fit.check("ctail", sims.tail_capacitance(folder, env, vs), 10e-15, 1e-12)
     curves, rs = sims.pair_dc(folder, env, vs)
     params["rs"] = fit.check("rs", rs, 1, 50)
-    params.update(fit.fit_current(curves, vs, vdd))
+    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair, params["itail"]))
 
     # CHARGES
     on = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 0)
     off = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 1)
     off_reference = sims.operating_matrix(folder, env, vs, sims.REFERENCE_HZ, 1)
     params.update(fit.fit_cross(off[0]))
-    params.update(fit.fit_body(off_reference))
     params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vdd - vs))
     params.update(fit.fit_source(off[0], params, vdd - vs, vdd - vs))
     params.update(fit.fit_bank(on, off, off_reference, sims.AC_HZ))
-    params.update(fit.fit_drain(sims.drain_sweep(folder, env, vs), params, vs, vdd))
+    drain, tune = sims.drain_sweep(folder, env, vs)
+    params.update(fit.fit_drain(drain, params, vs, vdd))
+    params.update(fit.fit_tune(tune, params, vdd))
+    params.update(fit.fit_loss(drain, off_reference, params, vdd))
     params["ctank"] = fit.tank_capacitance(on[0])
     return params
 
@@ -74,8 +77,24 @@ def main():
         Path(folder, "tobquad_core_fit.spice").write_text(model_card + "\n")
         transistor_top = (sims.ROOT / "cells" / "tobquad.spice").read_text()
         model_top = sims.model_top(model_card)
-
         figures = []
+
+        # BLOCK CHECK
+        vs = params["vtail0"]
+        transistors = sims.block_check(folder, env, vs, "check_transistors", sims.CORE_LINE)
+        model = sims.block_check(folder, env, vs, "check_model", sims.model_core_line(model_card))
+        c_errors, g_errors = [], []
+        for (band, vtune, _), (g_t, c_t), (g_m, c_m) in zip(sims.CHECK_POINTS, transistors, model):
+            tag = f"b{band}_{int(round(vtune * 100)):03d}"
+            c_errors.append(100 * (c_m / c_t - 1))
+            g_errors.append(100 * (g_m - g_t) / abs(g_t))
+            figures += [(f"check_c_{tag}_ff", c_t * 1e15), (f"check_g_{tag}_ms", g_t * 1e3),
+                        (f"check_c_err_{tag}_pct", c_errors[-1]),
+                        (f"check_g_err_{tag}_pct", g_errors[-1])]
+        figures += [("check_c_pct", max(abs(error) for error in c_errors)),
+                    ("check_g_pct", max(abs(error) for error in g_errors))]
+
+        # THE SIX POINTS
         errors = []
         for band, vtune in POINTS:
             tag = f"b{band}_{int(round(vtune * 10)):02d}"

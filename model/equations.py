@@ -14,11 +14,27 @@ def lncosh(x):
     return np.abs(x) + np.log1p(np.exp(-2 * np.abs(x))) - np.log(2)
 
 
-def pair_current(vgs, vds, p):
-    vov = p["nvt"] * softplus((vgs - p["vth"]) / p["nvt"])
-    vpos = np.maximum(vds, 0)
-    return (0.5 * p["kcm"] * vov * vov / (1 + p["theta"] * vov)
-            * np.tanh(vpos / (p["vdsat"] + p["kvdsat"] * vov)) * (1 + p["lambda"] * vpos))
+def smooth_abs(x, width=1e-3):
+    return np.sqrt(x * x + width * width)
+
+
+def pair_current(vg, vd, vs, p):
+    """Drain current of one pair device, every voltage against the bulk (vss).
+
+    A charge-based law: the channel's inversion level at the source end (uf) and
+    at the drain end (ur) follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
+    so the current is odd in vds and the body effect comes with n; sigma is the
+    drain-induced barrier lowering. theta softens it with the mean inversion level,
+    ecl with the channel's own voltage drop (velocity saturation), and lambda adds
+    channel-length modulation.
+    """
+    pinch = (vg - p["vt0"] + p["sigma"] * smooth_abs(vd - vs)) / p["n"]
+    uf = p["vsm"] * softplus((pinch - vs) / p["vsm"])
+    ur = p["vsm"] * softplus((pinch - vd) / p["vsm"])
+    channel = uf - ur
+    return (0.5 * p["beta"] * p["n"] * channel * (uf + ur)
+            / (1 + p["theta"] * 0.5 * (uf + ur) + p["ecl"] * smooth_abs(channel))
+            * (1 + p["lambda"] * smooth_abs(vd - vs)))
 
 
 def channel_charge(vgs, vds, vthq, nvtq, kdsat):
@@ -55,17 +71,32 @@ def step_capacitance(x, width, first, spacing, count):
     return 0.5 * (1 + np.tanh((np.atleast_1d(x)[:, None] - centres[None, :]) / width))
 
 
+def varactor_basis(vd, vt, p):
+    """dq/dvd of the charge that returns through vtune: the varactors' channels."""
+    u = vd - (1 + p["kbody"]) * vt
+    return np.column_stack([np.ones_like(vd),
+                            step_capacitance(u, p["wstep"], p["ustep"], p["dustep"], U_STEPS)])
+
+
 def drain_basis(vd, vt, p):
+    """dq/dvd of the rest of the drain node, which returns to vss."""
     u = vd - (1 + p["kbody"]) * vt
     return np.column_stack([np.ones_like(vd), vd - p["vd0"],
                             step_capacitance(u, p["wstep"], p["ustep"], p["dustep"], U_STEPS),
                             step_capacitance(vd, p["wdrain"], p["vstep"], p["dvstep"], VD_STEPS)])
 
 
+def varactor_coefficients(p):
+    return np.array([p["cv0"]] + [p[f"a{k}"] for k in range(U_STEPS)])
+
+
 def drain_coefficients(p):
-    return np.array([p["cd0"], p["cd1"]] + [p[f"a{k}"] for k in range(U_STEPS)]
+    return np.array([p["cd0"], p["cd1"]] + [p[f"b{k}"] for k in range(U_STEPS)]
                     + [p[f"e{k}"] for k in range(VD_STEPS)])
 
 
 def drain_capacitance(vd, vt, p):
-    return drain_basis(np.atleast_1d(vd), np.atleast_1d(vt), p) @ drain_coefficients(p)
+    """The drain's own capacitance with vtune held: both parts."""
+    vd, vt = np.atleast_1d(vd), np.atleast_1d(vt)
+    return (varactor_basis(vd, vt, p) @ varactor_coefficients(p)
+            + drain_basis(vd, vt, p) @ drain_coefficients(p))

@@ -5,7 +5,8 @@ import itertools
 import numpy as np
 
 from meas.errors import MeasError
-from model.equations import (U_STEPS, VD_STEPS, channel_jacobian, drain_basis, pair_current)
+from model.equations import (U_STEPS, VD_STEPS, channel_jacobian, drain_basis, pair_current,
+                             varactor_basis, varactor_coefficients)
 
 # Index of each node in the operating-point matrices
 DP, DN, GP, GN, XP, XN = range(6)
@@ -47,46 +48,57 @@ def fit_tail(levels, tail, vs):
 
 # PAIR CURRENT
 
-def fit_current(curves, vs, vdd):
-    """Each pair device's drain current over the swing, from its own sweeps.
+CURRENT_NAMES = ("vt0", "n", "vsm", "sigma", "theta", "ecl", "lambda")
+# Levenberg-Marquardt from each start, the best kept
+CURRENT_STARTS = [(vt0, n, vsm, 0.05, 0.5, 0.5, 0.2) for vt0 in (0.3, 0.45)
+                  for n in (1.1, 1.3, 1.6) for vsm in (0.04, 0.08)]
+CURRENT_BOUNDS = {"vt0": (0.0, 1.0), "n": (1.0, 2.5), "vsm": (0.01, 0.3), "sigma": (0, 0.5),
+                  "theta": (0, 20), "ecl": (0, 20), "lambda": (0, 6)}
+# The gates swing 0.63 of the drains in antiphase, the drains' peak is held within
+# 0.4 V of vdd by the device rows, and the sources ride about 0.1 V on top: each
+# device moves along vds - vds0 = -(vgs - vgs0) / 0.63 within vgs0 +/- 0.3 V, and
+# within 0.2 V of that line. The tail holds the pair's sum, so no device carries
+# more than twice the tail's current.
+GATE_RATIO = 0.63
+VGS_WINDOW = 0.3
+LINE_WINDOW = 0.2
+CURRENT_WINDOW = 2.0
 
-    The law is fitted in absolute error over the swing (vgs from 0.2 V below to
-    0.26 V above the operating point, vds 0.2 to 0.8 V), where the largest
-    currents, with the gate high and the drain low, set the tank's swing. It
-    is solved by Levenberg-Marquardt steps, with kcm solved for at each step.
+
+def current_points(curves, vs, vdd, levels, pair, itail):
+    """The pair's sweep points as (vg, vd, vs, current), voltages against vss.
+
+    The drain sweeps hold the source at vs; the source-level sweep holds gate
+    and drain at vdd and gives the sum of both devices. Only the points inside
+    the swing's window are kept.
     """
     vgs0 = vdd - vs
-    points = []
-    for vgs, (vds, current) in curves.items():
-        keep = (vds >= 0.2) & (vds <= 0.8)
-        if -0.2 <= vgs - vgs0 <= 0.26:
-            points += [(vgs, v, i) for v, i in zip(vds[keep], current[keep])]
-    vgs, vds, current = (np.array(column) for column in zip(*points))
-    scale = float(np.max(current))
-    weight = np.full_like(current, 1 / scale)
-    names = ("vth", "nvt", "theta", "vdsat", "kvdsat", "lambda")
+    points = [(vs + vgs, vs + v, vs, i) for vgs, (vds, current) in curves.items()
+              if abs(vgs - vgs0) <= VGS_WINDOW + 1e-9 for v, i in zip(vds, current)]
+    points += [(vdd, vdd, level, total / 2) for level, total in zip(levels, pair)
+               if abs(vdd - level - vgs0) <= VGS_WINDOW + 1e-9]
+    points = [(vg, vd, vsource, current) for vg, vd, vsource, current in points
+              if current <= CURRENT_WINDOW * itail
+              and abs(vd - vsource - vgs0 + (vg - vsource - vgs0) / GATE_RATIO) <= LINE_WINDOW]
+    return (np.array(column) for column in zip(*points))
 
-    def residual(values):
-        shape = pair_current(vgs, vds, dict(zip(names, values), kcm=1.0))
-        kcm = np.sum(weight ** 2 * shape * current) / np.sum(weight ** 2 * shape ** 2)
-        return weight * (kcm * shape - current), kcm
 
-    values = np.array([vgs0 - 0.1, 0.04, 0.5, 0.05, 0.5, 1.0])
+def least_squares(residual, values, valid, steps=300):
+    """Levenberg-Marquardt steps on residual(values) from values; valid() rejects a trial."""
     damping = 1e-2
-    error = np.sum(residual(values)[0] ** 2)
-    for _ in range(300):
-        base = residual(values)[0]
+    error = np.sum(residual(values) ** 2)
+    for _ in range(steps):
+        base = residual(values)
         jacobian = np.empty((len(base), len(values)))
         for k in range(len(values)):
             step = np.zeros_like(values)
             step[k] = 1e-6 * max(abs(values[k]), 1e-3)
-            jacobian[:, k] = (residual(values + step)[0] - base) / step[k]
+            jacobian[:, k] = (residual(values + step) - base) / step[k]
         normal = jacobian.T @ jacobian
         update = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30),
                                   jacobian.T @ base)
         trial = values + update
-        trial_error = (np.sum(residual(trial)[0] ** 2) if np.all(trial[1:] >= 0)
-                       and trial[1] > 0.005 else np.inf)
+        trial_error = np.sum(residual(trial) ** 2) if valid(trial) else np.inf
         if trial_error < error:
             converged = error - trial_error < 1e-10 * error
             values, error, damping = trial, trial_error, damping / 3
@@ -94,16 +106,41 @@ def fit_current(curves, vs, vdd):
                 break
         else:
             damping *= 10
-    params = dict(zip(names, (float(value) for value in values)))
-    params["kcm"] = float(residual(values)[1])
-    params["current_rms_pct"] = 100 * float(np.sqrt(np.mean((residual(values)[0] / weight) ** 2))
-                                            / np.interp(vgs0, *zip(*sorted(
-                                                (g, np.interp(vdd - vs, *curves[g]))
-                                                for g in curves))))
-    for name, low, high in (("vth", 0.0, 1.0), ("nvt", 0.005, 0.2), ("theta", 0, 20),
-                            ("vdsat", 0, 0.5), ("kvdsat", 0, 5), ("lambda", 0, 6)):
-        check(name, params[name], low, high)
-    params["id_op_ma"] = 1e3 * float(pair_current(vgs0, vdd - vs, params))
+    return values
+
+
+def fit_current(curves, vs, vdd, levels, pair, itail):
+    """The pair law over the sweeps' points in the swing's window, in absolute error.
+
+    Every point counts alike, in units of the device's current at the operating
+    point, over the window that the swing covers, deep triode with the gate high
+    included. beta is solved for at each step.
+    """
+    vg, vd, vsource, current = current_points(curves, vs, vdd, levels, pair, itail)
+    scale = float(np.interp(vdd - vs, *zip(*sorted(
+        (g, np.interp(vdd - vs, *curves[g])) for g in curves))))
+
+    def law(values):
+        shape = pair_current(vg, vd, vsource, dict(zip(CURRENT_NAMES, values), beta=1.0))
+        beta = np.sum(shape * current) / np.sum(shape ** 2)
+        return shape, beta
+
+    def residual(values):
+        shape, beta = law(values)
+        return (beta * shape - current) / scale
+
+    def valid(values):
+        return all(low <= value <= high for value, (low, high)
+                   in zip(values, (CURRENT_BOUNDS[name] for name in CURRENT_NAMES)))
+
+    fits = [least_squares(residual, np.array(start), valid) for start in CURRENT_STARTS]
+    values = min(fits, key=lambda fitted: np.sum(residual(fitted) ** 2))
+    params = dict(zip(CURRENT_NAMES, (float(value) for value in values)))
+    params["beta"] = float(law(values)[1])
+    params["current_rms_pct"] = 100 * float(np.sqrt(np.mean(residual(values) ** 2)))
+    for name in CURRENT_NAMES:
+        check(name, params[name], *CURRENT_BOUNDS[name])
+    params["id_op_ma"] = 1e3 * float(pair_current(vdd, vdd, vs, params))
     return params
 
 
@@ -202,14 +239,6 @@ def fit_cross(low):
             "cxs": check("cxs", across(XP, XN), 0.3e-12, 2e-12)}
 
 
-def fit_body(reference):
-    """Body effect of the pair: the source's transconductance beyond gm and gds."""
-    conductance = reference[1]
-    gm = conductance[GP][DP]
-    gmb = -conductance[XP][DP] - gm - conductance[DP][DP]
-    return {"gamma": check("gamma", gmb / gm, 0, 0.5)}
-
-
 def fit_source(low, params, vgs0, vds0):
     pair = (intrinsic(params, vgs0, vds0, "s", "s")[0] + params["cgso"] + params["kgso"] * vgs0
             + params["cds"])
@@ -227,27 +256,53 @@ def fit_bank(on, off, off_reference, hz):
     # series loss of the bank: Re Y = (omega C)^2 R across the drains
     conductance = -(on_g[DP][DN] - off_g[DP][DN])
     rbank_on = conductance / (2 * np.pi * hz * cbank_on) ** 2
-    # the rest of the tank's loss at the oscillation frequency, bank off, less the
-    # pair's output conductance, which the current law already holds; a loss to
-    # ground on each node is half as much across the tank
-    node_loss = off_g[DP][DP] - off_reference[1][DP][DP]
     return {"cx": check("cx", cx, 0, 1e-12), "cbank_on": check("cbank_on", cbank_on, 0, 1e-12),
             "cbank_gnd": max(float(cbank_gnd), 0.0),
-            "rbank_on": check("rbank_on", rbank_on, 0.1, 200),
-            "gloss": max(float(node_loss) / 2, 0.0)}
+            "rbank_on": check("rbank_on", rbank_on, 0.1, 200), "bank_loss": float(conductance)}
+
+
+def fit_loss(rows, reference, params, vdd):
+    """Tank loss against vtune in each band, from the drain sweep at vd = vdd.
+
+    The drain's own conductance at the sweep's frequency, less the pair's output
+    conductance (the node's conductance at the reference frequency, which the
+    current law already holds) and, bank on, the bank's series loss, which the
+    model holds in rbank_on. A loss to ground on each node is half as much across
+    the tank. A quadratic in vtune for each band.
+    """
+    band, vt, vd, g_self = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 4]
+    result = {}
+    for level in (0, 1):
+        tunes, losses = [], []
+        for tune in np.unique(vt[band == level]):
+            pick = (band == level) & (vt == tune)
+            at_vdd = np.argmin(np.abs(vd[pick] - vdd))
+            loss = g_self[pick][at_vdd] - reference[1][DP][DP]
+            if level == 0:
+                loss -= params["bank_loss"]
+            tunes.append(tune)
+            losses.append(loss / 2)
+        coefficients = np.polyfit(tunes, losses, 2)[::-1]
+        for k, value in enumerate(coefficients):
+            result[f"gl{level}{k}"] = float(value)
+    return result
 
 
 # DRAIN NODE
 
 def fit_drain(rows, params, vs, vdd):
-    """Varactors and the rest of the drain node against vd and vtune, both bands."""
-    band, vt, vd, c_self = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+    """Varactors and the rest of the drain node against vd and vtune, both bands.
+
+    The varactors' channels return their charge through vtune, which the sweep
+    reads on its own, and the rest returns to vss.
+    """
+    band, vt, vd, c_self, c_tune = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], -rows[:, 7]
     on = (band == 0).astype(float)
     known = (intrinsic(params, vdd - vs, vd - vs, "d", "d") + params["cgdo"]
              + params["kgdo"] * (vdd - vd) + params["cds"]
              + params["cx"] + on * (params["cbank_on"] + params["cbank_gnd"])
              + params["cdg_x"] + params["cds_x"])
-    target = c_self - known
+    rest = c_self - c_tune - known
     # the swing is about 0.3 V each way: fit the whole sweep, that part first
     weight = np.where(np.abs(vd - vdd) <= 0.35, 3.0, 1.0)
     shape = {"vd0": vdd, "ustep": -0.3, "dustep": 0.1, "vstep": vdd - 0.6, "dvstep": 0.15}
@@ -256,18 +311,37 @@ def fit_drain(rows, params, vs, vdd):
                                                   (0.05, 0.07, 0.1, 0.14, 0.2),
                                                   (0.05, 0.1, 0.15, 0.2)):
         trial = dict(shape, kbody=kbody, wstep=wstep, wdrain=wdrain)
-        basis = drain_basis(vd, vt, trial)
-        solution, *_ = np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)
-        residual = basis @ solution - target
-        error = np.sum((residual * weight) ** 2)
+        solutions, residuals = [], []
+        for basis, target in ((varactor_basis(vd, vt, trial), c_tune),
+                              (drain_basis(vd, vt, trial), rest)):
+            solution, *_ = np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)
+            solutions.append(solution)
+            residuals.append(basis @ solution - target)
+        error = sum(np.sum((residual * weight) ** 2) for residual in residuals)
         if best is None or error < best[0]:
-            best = (error, trial, solution, np.max(np.abs(residual)))
-    _, result, solution, worst = best
-    result["cd0"], result["cd1"] = float(solution[0]), float(solution[1])
-    result.update({f"a{k}": float(solution[2 + k]) for k in range(U_STEPS)})
-    result.update({f"e{k}": float(solution[2 + U_STEPS + k]) for k in range(VD_STEPS)})
+            best = (error, trial, solutions, np.max(np.abs(residuals[0] + residuals[1])))
+    _, result, (tune_part, rest_part), worst = best
+    result["cv0"] = float(tune_part[0])
+    result.update({f"a{k}": float(tune_part[1 + k]) for k in range(U_STEPS)})
+    result["cd0"], result["cd1"] = float(rest_part[0]), float(rest_part[1])
+    result.update({f"b{k}": float(rest_part[2 + k]) for k in range(U_STEPS)})
+    result.update({f"e{k}": float(rest_part[2 + U_STEPS + k]) for k in range(VD_STEPS)})
     result["drain_worst_ff"] = worst * 1e15
     return result
+
+
+def fit_tune(rows, params, vdd):
+    """vtune's own capacitance beyond what the varactors' channels give it.
+
+    The four drain nodes' channel charge q(u) returns through vtune, which makes
+    (1 + kbody) dq/du of vtune's own capacitance each; the rest (junctions,
+    wiring) is a quadratic in vtune, fitted at vd = vdd in both bands.
+    """
+    tune, c_tune = rows[:, 1], rows[:, 2]
+    channels = 4 * (1 + params["kbody"]) * (
+        varactor_basis(np.full_like(tune, vdd), tune, params) @ varactor_coefficients(params))
+    coefficients = np.polyfit(tune, c_tune - channels, 2)[::-1]
+    return {f"ct{k}": float(value) for k, value in enumerate(coefficients)}
 
 
 def tank_capacitance(low):

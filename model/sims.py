@@ -199,7 +199,9 @@ def operating_matrix(folder, env, vs, hz, band):
 
 
 def drain_sweep(folder, env, vs):
-    """Self and cross capacitance of tank I's p drain over vd, vtune and band.
+    """Self and cross capacitance of tank I's p drain over vd, vtune and band, and the
+    part of its charge that returns through vtune (the varactors' channels); and
+    vtune's own capacitance with the drains at vdd.
 
     Tank Q is drawn as tank I's mirror image, and its extracted nodes match
     within a femtofarad at the operating point, so one tank is swept.
@@ -212,12 +214,87 @@ def drain_sweep(folder, env, vs):
             body.append(f"alter vtune dc {vt}")
             for dv in DRAIN_SWEEP:
                 body.append(f"alter vdip dc {vdd + dv:.4f}")
-                body += ac_point("vdip", ("vdip", "vdin"), f"drain {band} {vt} {vdd + dv:.4f}",
-                                 AC_HZ)
+                body += ac_point("vdip", ("vdip", "vdin", "vtune"),
+                                 f"drain {band} {vt} {vdd + dv:.4f}", AC_HZ)
             body.append(f"alter vdip dc {vdd}")
+            body += ac_point("vtune", ("vtune",), f"tune {band} {vt}", AC_HZ)
     log = run(folder, "drain", "\n".join(["held core: drain C-V", fixture(env, vs),
                                           control("\n".join(body))]))
-    return tagged(log, "drain", 7)
+    return tagged(log, "drain", 9), tagged(log, "tune", 4)
+
+
+# BLOCK CHECK
+# The core alone, transistors or model, with its drains and gates driven by
+# sinusoids about their levels, its S2 ends and tail taps held and vtune fed as
+# at the pin, so that the fundamental current of a drain gives the node's
+# large-signal conductance and capacitance. The points lie away from the model
+# row's six.
+
+CHECK_POINTS = ((1, 0.35, 0.5), (1, 0.85, 0.7), (0, 0.85, 0.6))  # band, vtune, drain pp
+CHECK_HZ = 5.5e9
+CHECK_GATE_RATIO = 0.63          # the gate winding's open-circuit ratio
+CHECK_PERIODS = 8
+
+
+def check_deck(env, vs, core, band, vtune, swing):
+    vdd = env["vdd"]
+    drain = swing / 2
+    gate = CHECK_GATE_RATIO * drain
+    lines = [f".include {env['header']}", f".include {env['netlist']}", f"Vdd vdd 0 {vdd}",
+             "Iref vdd iref 100u",
+             "Xb iref 0 vdd en_bias nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
+             core, f"Ven en 0 {vdd}", f"Vband band 0 {vdd if band else 0}",
+             f"Vsw sw 0 {0 if band else vdd}", f"Vswb swb 0 {vdd if band else 0}",
+             f"Vtune tune_source 0 {vtune}", "Ctune tune_source 0 100p",
+             "Rtune tune_source vtune 10k",
+             f"Vdip di_p 0 sin({vdd} {drain} {CHECK_HZ})",
+             f"Vdin di_n 0 sin({vdd} {-drain} {CHECK_HZ})",
+             f"Vgip gi_p 0 sin({vdd} {-gate} {CHECK_HZ})",
+             f"Vgin gi_n 0 sin({vdd} {gate} {CHECK_HZ})"]
+    for tank, (dp, dn, gp, gn, sp, sn, tail, _, _) in TANKS.items():
+        if tank == "q":
+            lines += [f"Vdqp {dp} 0 {vdd}", f"Vdqn {dn} 0 {vdd}", f"Vgqp {gp} 0 {vdd}",
+                      f"Vgqn {gn} 0 {vdd}"]
+        lines += [f"Vs{tank}p {sp} 0 {vs}", f"Vs{tank}n {sn} 0 {vs}", f"Vt{tank} {tail} 0 {vs}"]
+    period = 1 / CHECK_HZ
+    lines.append(control(f"tran 0.5p {CHECK_PERIODS * period:.6g} 0 0.5p\n"
+                         "let idrain = -i(vdip)\nlet vdrain = v(di_p)\n"
+                         "let igate = -i(vgip)\nlet isource = -i(vsip)\nlet tune = v(vtune)\n"
+                         "wrdata check.txt idrain vdrain igate isource tune"))
+    return "\n".join(lines)
+
+
+def fundamental(t, v, hz, periods):
+    """Complex amplitude of v at hz over the last whole periods of the record."""
+    start = t[-1] - periods / hz
+    grid = np.linspace(start, t[-1], 64 * periods, endpoint=False)
+    values = np.interp(grid, t, v)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * hz * grid))
+
+
+def block_check(folder, env, vs, name, core):
+    """Large-signal G and C of drain di_p at each check point."""
+    results = []
+    for band, vtune, swing in CHECK_POINTS:
+        tag = f"{name}_b{band}_{int(round(vtune * 100)):03d}"
+        run(folder, tag, f"block check: {name}, band {band}, vtune {vtune}\n"
+            + check_deck(env, vs, core, band, vtune, swing))
+        table = read_wrdata(Path(folder) / "check.txt", "time", 200)
+        (Path(folder) / "check.txt").rename(Path(folder) / f"{tag}.txt")
+        current = fundamental(table["time"], table["idrain"], CHECK_HZ, CHECK_PERIODS - 2)
+        voltage = fundamental(table["time"], table["vdrain"], CHECK_HZ, CHECK_PERIODS - 2)
+        admittance = current / voltage
+        results.append((admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)))
+    return results
+
+
+CORE_LINE = ("Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"
+             " vtune sw swb 0 tobquad_core")
+
+
+def model_core_line(card):
+    return (f"{card}\nNc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq"
+            " nb_core en vtune sw swb 0 band tobquad_core_fit")
 
 
 # TRANSIENTS

@@ -3,9 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Charge of a drain node at vd, with u = vd - (1 + kbody) vtune
-`define DRAIN_CHARGE(vd, u) ( \
-    cd0 * (vd) + 0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
+// Charge of the varactors' channels, which returns through vtune, with
+// u = vd - (1 + kbody) vtune
+`define VARACTOR_CHARGE(u) ( \
+    cv0 * (u) \
     + a0 * step_charge(u, ustep, wstep) \
     + a1 * step_charge(u, ustep + dustep, wstep) \
     + a2 * step_charge(u, ustep + 2 * dustep, wstep) \
@@ -18,6 +19,23 @@
     + a9 * step_charge(u, ustep + 9 * dustep, wstep) \
     + a10 * step_charge(u, ustep + 10 * dustep, wstep) \
     + a11 * step_charge(u, ustep + 11 * dustep, wstep) \
+    )
+
+// Charge of the rest of a drain node, which returns to vss
+`define DRAIN_CHARGE(vd, u) ( \
+    cd0 * (vd) + 0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
+    + b0 * step_charge(u, ustep, wstep) \
+    + b1 * step_charge(u, ustep + dustep, wstep) \
+    + b2 * step_charge(u, ustep + 2 * dustep, wstep) \
+    + b3 * step_charge(u, ustep + 3 * dustep, wstep) \
+    + b4 * step_charge(u, ustep + 4 * dustep, wstep) \
+    + b5 * step_charge(u, ustep + 5 * dustep, wstep) \
+    + b6 * step_charge(u, ustep + 6 * dustep, wstep) \
+    + b7 * step_charge(u, ustep + 7 * dustep, wstep) \
+    + b8 * step_charge(u, ustep + 8 * dustep, wstep) \
+    + b9 * step_charge(u, ustep + 9 * dustep, wstep) \
+    + b10 * step_charge(u, ustep + 10 * dustep, wstep) \
+    + b11 * step_charge(u, ustep + 11 * dustep, wstep) \
     + e0 * step_charge(vd, vstep, wdrain) \
     + e1 * step_charge(vd, vstep + dvstep, wdrain) \
     + e2 * step_charge(vd, vstep + 2 * dvstep, wdrain) \
@@ -45,17 +63,19 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
     // PAIR CURRENT
     // Each device on its own: the S2 winding and the MIM keep the two sources
-    // apart, so neither device's current follows the other's gate. A square law
-    // smoothed into weak inversion, softened by velocity saturation (theta), times
-    // the output's tanh knee, which widens with the overdrive.
-    parameter real kcm = 0.03 from (0:inf);          // A/V^2
-    parameter real vth = 0.45;
-    parameter real nvt = 0.04 from (0:inf);
+    // apart, so neither device's current follows the other's gate. A charge-based
+    // law in the terminal voltages against the bulk: the inversion levels at the
+    // source and drain ends follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
+    // so the current is odd in vds and carries the body effect and the barrier
+    // lowering; theta and ecl soften it for mobility and velocity saturation.
+    parameter real beta = 0.03 from (0:inf);         // A/V^2
+    parameter real vt0 = 0.45;
+    parameter real n = 1.3 from [1:inf);
+    parameter real vsm = 0.08 from (0:inf);          // width of the weak-inversion corner
+    parameter real sigma = 0 from [0:inf);           // drain-induced barrier lowering
     parameter real theta = 0 from [0:inf);           // 1/V
-    parameter real vdsat = 0.05 from [0:inf);
-    parameter real kvdsat = 0.5 from [0:inf);
+    parameter real ecl = 0 from [0:inf);             // 1/V
     parameter real lambda = 0 from [0:inf);
-    parameter real gamma = 0 from [0:inf);           // body effect: gmb / gm
 
     // PAIR CHARGE
     // Ward-Dutton partition of a channel charge cch*vgst, with the pinch-off set at
@@ -73,9 +93,13 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real cds = 0 from [0:inf);
 
     // DRAIN NODE
-    // Varactors and the rest of the node to ground, as a constant, a slope and tanh
-    // steps: twelve in the varactors' gate-to-channel voltage, whose threshold rises
-    // with vtune by body effect (kbody), and eight in vd for the pair's drain.
+    // The varactors' channels, whose charge returns through vtune, and the rest of
+    // the node, which returns to vss. Each is a constant and tanh steps in the
+    // varactors' gate-to-channel voltage u, whose threshold rises with vtune by body
+    // effect (kbody); the rest adds a slope and eight steps in vd for the pair's drain.
+    parameter real cv0 = 0;
+    parameter real a0 = 0, a1 = 0, a2 = 0, a3 = 0, a4 = 0, a5 = 0;
+    parameter real a6 = 0, a7 = 0, a8 = 0, a9 = 0, a10 = 0, a11 = 0;
     parameter real cd0 = 600e-15 from [0:inf);
     parameter real cd1 = 0;                          // F/V
     parameter real vd0 = 1.2;
@@ -83,8 +107,9 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real wstep = 0.1 from (0:inf);
     parameter real ustep = -0.3;                     // first step in u
     parameter real dustep = 0.1 from (0:inf);
-    parameter real a0 = 0, a1 = 0, a2 = 0, a3 = 0, a4 = 0, a5 = 0;
-    parameter real a6 = 0, a7 = 0, a8 = 0, a9 = 0, a10 = 0, a11 = 0;
+    parameter real b0 = 0, b1 = 0, b2 = 0, b3 = 0, b4 = 0, b5 = 0;
+    parameter real b6 = 0, b7 = 0, b8 = 0, b9 = 0, b10 = 0, b11 = 0;
+    parameter real ct0 = 0, ct1 = 0, ct2 = 0;        // vtune's own, beyond the channels
     parameter real wdrain = 0.15 from (0:inf);
     parameter real vstep = 0.6;                      // first step in vd
     parameter real dvstep = 0.15 from (0:inf);
@@ -113,10 +138,12 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
     // TANK LOSS
     // Varactor channels and wiring, as a conductance across each tank at the
-    // oscillation frequency; it carries no DC, since the drains sit at one level
-    parameter real gloss = 0 from [0:inf);
+    // oscillation frequency, a quadratic in vtune for each band; it carries no
+    // DC, since the drains sit at one level
+    parameter real gl00 = 0, gl01 = 0, gl02 = 0;     // band low (bank on)
+    parameter real gl10 = 0, gl11 = 0, gl12 = 0;     // band high
 
-    real on_en, on_bank, cbank_across;
+    real on_en, on_bank, cbank_across, gloss, tune;
 
     analog function real softplus;
         input x;
@@ -130,16 +157,19 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
-    // Drain current of one device of a pair
+    // Drain current of one device of a pair, voltages against the bulk
     analog function real pair_current;
-        input vgs, vds, kcm, vth, nvt, theta, vdsat, kvdsat, lambda;
-        real vgs, vds, kcm, vth, nvt, theta, vdsat, kvdsat, lambda;
-        real vov, vpos;
+        input vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
+        real vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
+        real pinch, uf, ur, channel;
         begin
-            vov = nvt * softplus((vgs - vth) / nvt);
-            vpos = max(vds, 0);
-            pair_current = 0.5 * kcm * vov * vov / (1 + theta * vov)
-                * tanh(vpos / (vdsat + kvdsat * vov)) * (1 + lambda * vpos);
+            pinch = (vg - vt0 + sigma * sqrt((vd - vs) * (vd - vs) + 1e-6)) / n;
+            uf = vsm * softplus((pinch - vs) / vsm);
+            ur = vsm * softplus((pinch - vd) / vsm);
+            channel = uf - ur;
+            pair_current = 0.5 * beta * n * channel * (uf + ur)
+                / (1 + theta * 0.5 * (uf + ur) + ecl * sqrt(channel * channel + 1e-6))
+                * (1 + lambda * sqrt((vd - vs) * (vd - vs) + 1e-6));
         end
     endfunction
 
@@ -172,6 +202,9 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     analog begin
         on_en = 0.5 * (1 + tanh((V(en, vss) - ven) / 0.03));
         on_bank = 0.5 * (1 - tanh((V(band, vss) - vband) / 0.03));
+        tune = V(vtune, vss);
+        gloss = max(on_bank * (gl00 + gl01 * tune + gl02 * tune * tune)
+            + (1 - on_bank) * (gl10 + gl11 * tune + gl12 * tune * tune), 0);
 
         // TAILS
         I(ti, vss) <+ on_en * itail * tanh(max(V(ti, vss), 0) / vsat_tail)
@@ -182,24 +215,20 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(tq, vss) <+ ddt(ctail * V(tq, vss));
 
         // PAIR I
-        I(di_p, xi_p) <+ pair_current(V(gi_p, xi_p) - gamma * (V(xi_p, vss) - vtail0),
-                                      V(di_p, xi_p), kcm, vth, nvt, theta, vdsat, kvdsat,
-                                      lambda);
-        I(di_n, xi_n) <+ pair_current(V(gi_n, xi_n) - gamma * (V(xi_n, vss) - vtail0),
-                                      V(di_n, xi_n), kcm, vth, nvt, theta, vdsat, kvdsat,
-                                      lambda);
+        I(di_p, xi_p) <+ pair_current(V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
+                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+        I(di_n, xi_n) <+ pair_current(V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
+                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
         I(gi_p, xi_p) <+ ddt(channel_charge(0, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
         I(di_p, xi_p) <+ ddt(channel_charge(1, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
         I(gi_n, xi_n) <+ ddt(channel_charge(0, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
         I(di_n, xi_n) <+ ddt(channel_charge(1, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
 
         // PAIR Q
-        I(dq_p, xq_p) <+ pair_current(V(gq_p, xq_p) - gamma * (V(xq_p, vss) - vtail0),
-                                      V(dq_p, xq_p), kcm, vth, nvt, theta, vdsat, kvdsat,
-                                      lambda);
-        I(dq_n, xq_n) <+ pair_current(V(gq_n, xq_n) - gamma * (V(xq_n, vss) - vtail0),
-                                      V(dq_n, xq_n), kcm, vth, nvt, theta, vdsat, kvdsat,
-                                      lambda);
+        I(dq_p, xq_p) <+ pair_current(V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
+                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+        I(dq_n, xq_n) <+ pair_current(V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
+                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
         I(gq_p, xq_p) <+ ddt(channel_charge(0, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
         I(dq_p, xq_p) <+ ddt(channel_charge(1, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
         I(gq_n, xq_n) <+ ddt(channel_charge(0, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
@@ -224,10 +253,15 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(gq_n, vss) <+ ddt((cgb + cg0) * V(gq_n, vss));
 
         // DRAIN NODES
+        I(di_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(dq_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(dq_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_n, vss) - (1 + kbody) * V(vtune, vss)));
         I(di_p, vss) <+ ddt(`DRAIN_CHARGE(V(di_p, vss), V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
         I(di_n, vss) <+ ddt(`DRAIN_CHARGE(V(di_n, vss), V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
         I(dq_p, vss) <+ ddt(`DRAIN_CHARGE(V(dq_p, vss), V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
         I(dq_n, vss) <+ ddt(`DRAIN_CHARGE(V(dq_n, vss), V(dq_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vtune, vss) <+ ddt(ct0 * tune + 0.5 * ct1 * tune * tune + ct2 * tune * tune * tune / 3);
 
         // ACROSS EACH TANK
         I(di_p, di_n) <+ ddt(cx * V(di_p, di_n));
