@@ -75,13 +75,16 @@ foreach case 1 2 3 4 5 6
   * EN LOW FROM 6 TO 12 NS, WRONG-SENSE SEED AT THE END OF THE GAP
   * The tanks ring down with about 0.55 ns once the tails are off, so less than
   * 0.2 mV of the I-leading ring is left when the seed puts 10 mV on tank Q and
-  * 1 mV on tank I in the Q-leading sense, 0.5 ns before en returns
+  * 1 mV on tank I in the Q-leading sense, 0.5 ns before en returns. The restart
+  * grows from 10 mV, which at 85 C and low supply takes about 10 ns to settle,
+  * so that record runs 35 ns.
   if $case = 4
     alterparam off_at=6n
     alterparam off_for=6n
     alterparam seed_at=11.5n
     alterparam seed_i=80u
     alterparam seed_q=-0.8m
+    let stop = 35n
   end
 
   * ENABLE FROM A 10:1 WRONG-SENSE SEED
