@@ -272,7 +272,8 @@ on the extracted cells.
      - quad ran the tt vtunes at every corner, off-band at slow and fast.
      - minor
      - quad searches each band's centre (5.25 and 5.7875 GHz) by secant
-       steps from the tt vtunes and refuses a record more than 20 MHz off.
+       steps from the tt vtunes and prints its distance from the centre,
+       which the project row quad_centre holds to 20 MHz.
      - quad bench, every corner (signoff); test_meas.py
    * - DR22
      - The order bench's fifth case inherited the second's quarter period,

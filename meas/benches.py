@@ -24,7 +24,7 @@ SETTLED_AFTER = 20e-9
 TAIL_AFTER = 10e-9
 TAIL_CYCLES = 5
 DRIVE_GHZ = 5.85
-TARGET_TOLERANCE_GHZ = 0.02
+DRIVE_TOLERANCE_GHZ = 0.02
 CENTRE_GHZ = {"b0": 5.25, "b1": 5.7875}
 PHASE_NOISE_OFFSET = 1e6
 OPEN_LOOP_TOLERANCE = 1e-3   # open-loop resonance against the carrier, relative
@@ -95,11 +95,9 @@ def quad(folder, env):
     for band, table in zip(BANDS, tables):
         oscillating(table, OUTPUTS + ("tank_i",))
         f_ghz = tank_ghz(table)
-        if abs(f_ghz - CENTRE_GHZ[band]) > TARGET_TOLERANCE_GHZ:
-            raise MeasError(f"{table.path.name}: tank_i at {f_ghz:.4f} GHz, the band centre "
-                            f"is {CENTRE_GHZ[band]} +/- {TARGET_TOLERANCE_GHZ} GHz")
         vpeak, vds_peak = device_peaks(table)
         figures += [("lead_deg", lead(table)), ("f_ghz", f_ghz),
+                    ("centre_err_mhz", 1e3 * abs(f_ghz - CENTRE_GHZ[band])),
                     ("swing_mvpp", least_swing(table)), ("vpeak_v", vpeak),
                     ("vds_peak_v", vds_peak)]
         figures += [(f"{name}_ma", tail_ma(table, name))
@@ -204,9 +202,9 @@ def drive(folder, env):
     table = transient(folder, "drive.txt")
     oscillating(table, OUTPUTS + ("tank_i",))
     f_ghz = tank_ghz(table)
-    if abs(f_ghz - DRIVE_GHZ) > TARGET_TOLERANCE_GHZ:
+    if abs(f_ghz - DRIVE_GHZ) > DRIVE_TOLERANCE_GHZ:
         raise MeasError(f"{table.path.name}: tank_i at {f_ghz:.4f} GHz, "
-                        f"drive is judged at {DRIVE_GHZ} +/- {TARGET_TOLERANCE_GHZ} GHz")
+                        f"drive is judged at {DRIVE_GHZ} +/- {DRIVE_TOLERANCE_GHZ} GHz")
     return [("swing_mvpp", least_swing(table)), ("f_ghz", f_ghz)]
 
 

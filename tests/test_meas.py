@@ -309,11 +309,13 @@ def test_quad_bench(tmp_path):
     result = run_meas("quad", tmp_path)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    band = ["lead_deg", "f_ghz", "swing_mvpp", "vpeak_v", "vds_peak_v", "tail_i_ma",
-            "tail_q_ma", "tail_buf_ma"]
+    band = ["lead_deg", "f_ghz", "centre_err_mhz", "swing_mvpp", "vpeak_v", "vds_peak_v",
+            "tail_i_ma", "tail_q_ma", "tail_buf_ma"]
     assert [name for name, _ in printed] == band * 2 + ["idd_ma"]
-    for values, f_ghz in ((printed[0:8], 5.25), (printed[8:16], 5.7875)):
-        lead, f, swing, vpeak, vds_peak, tail_i, tail_q, tail_buf = (value for _, value in values)
+    for values, f_ghz in ((printed[0:9], 5.25), (printed[9:18], 5.7875)):
+        lead, f, centre, swing, vpeak, vds_peak, tail_i, tail_q, tail_buf = (
+            value for _, value in values)
+        assert centre < 5
         assert lead == pytest.approx(90.0, abs=0.1)
         assert f == pytest.approx(f_ghz, rel=1e-3)
         assert swing == pytest.approx(600.0, rel=5e-3)
@@ -324,17 +326,18 @@ def test_quad_bench(tmp_path):
         assert tail_i == pytest.approx(2.7, rel=2e-3)
         assert tail_q == pytest.approx(2.6, rel=2e-3)
         assert tail_buf == pytest.approx(2.0, rel=2e-3)
-    assert printed[16][1] == pytest.approx(12.0, rel=2e-3)
+    assert printed[18][1] == pytest.approx(12.0, rel=2e-3)
 
 
-def test_quad_refuses_off_centre(tmp_path):
+def test_quad_reads_off_centre(tmp_path):
     # band 1 at 5.646 GHz, where the band-0 vtune left it at fast
     t = sample_times()
     write_wrdata(tmp_path / "quad_b0.txt", core_columns(t, 5.25e9))
     write_wrdata(tmp_path / "quad_b1.txt", core_columns(t, 5.646e9))
     result = run_meas("quad", tmp_path)
-    assert_refused(result)
-    assert "band centre" in result.stderr
+    assert result.returncode == 0, result.stderr
+    errors = [value for name, value in figures(result.stdout) if name == "centre_err_mhz"]
+    assert errors == pytest.approx([0.0, 141.5], abs=1.0)
 
 
 def test_quad_refuses_missing_tail_current(tmp_path):
