@@ -85,7 +85,7 @@ ALL_CROSSINGS := $(HOT_COLD) ss_hot_low ff_hot_low
 CROSSINGS := $(foreach corner,$(HOT_COLD),$(corner):tune) \
   ss_hot_low:startup ff_hot_low:startup ff_hot_low:quad \
   slow:headroom $(foreach corner,$(ALL_CROSSINGS),$(corner):headroom $(corner):buf $(corner):buf_op $(corner):bias) \
-  $(foreach corner,$(ALL_CROSSINGS),$(corner):order) \
+  $(foreach corner,$(ALL_CROSSINGS),$(corner):order $(corner):order_change) \
   ss_hot_low:drive ssb_hot:drive ff_hot_low:drive \
   $(foreach corner,$(HOT_COLD),$(corner):mismatch)
 SIM_OPTIONS :=

@@ -1,8 +1,8 @@
-tobquad order: I must lead after a wrong-sense start, a band change and a restart
+tobquad order: I must lead after a full-swing wrong-sense start in each range and an enable from a wrong-sense seed
 .include ../cells/tobquad.spice
 .param band_level=0 band_to=0 band_at=1 tune_level=0.6
 + en_start=1 en_at=0.1n off_at=1 off_for=2n
-+ kick_i=80u kick_q=0 quarter=50p nudge_q=0 kick_at=0 seed_i=0 seed_q=0 seed_at=1
++ kick_i=80u kick_q=0 quarter=50p nudge_q=0 kick_at=0
 .include tobquad_pins.inc
 
 * KICKS
@@ -12,11 +12,6 @@ Ikick xdut.di_n xdut.di_p pulse(0 {kick_i} {kick_at} 1p 1p 10p)
 Ikickq xdut.dq_n xdut.dq_p pulse(0 {kick_q} {kick_at+quarter} 1p 1p 10p)
 Inudge xdut.dq_n xdut.dq_p pulse(0 {nudge_q} 3n 1p 1p 10p)
 
-* SEED WHILE OFF
-* A 10:1 wrong-sense seed at the end of an en-low gap
-Iseed xdut.di_n xdut.di_p pulse(0 {seed_i} {seed_at} 1p 1p 10p)
-Iseedq xdut.dq_n xdut.dq_p pulse(0 {seed_q} {seed_at+quarter} 1p 1p 10p)
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -24,22 +19,16 @@ set wr_singlescale
 set wr_vecnames
 
 * A quarter period at vtune 0.6 V: 50 ps in band 0 (about 5.0 GHz), 46 ps in band 1
-foreach case 1 2 3 4 5 6
+foreach case 1 2 5
   alterparam band_level=0
   alterparam band_to=0
-  alterparam band_at=1
   alterparam en_start=1
   alterparam en_at=0.1n
-  alterparam off_at=1
-  alterparam off_for=2n
   alterparam kick_i=80u
   alterparam kick_q=0
   alterparam quarter=50p
   alterparam nudge_q=0
   alterparam kick_at=0
-  alterparam seed_i=0
-  alterparam seed_q=0
-  alterparam seed_at=1
   let stop = 25n
 
   * FULL-SWING WRONG SENSE, EACH BAND
@@ -55,36 +44,6 @@ foreach case 1 2 3 4 5 6
     alterparam kick_q=-40m
     alterparam quarter=46p
     alterparam nudge_q=80u
-  end
-
-  * BAND CHANGES WHILE RUNNING
-  if $case = 3
-    alterparam band_at=12n
-    alterparam band_to=1
-  end
-  * The bank's switch nodes return to swb through 10 kohm, so the bank takes
-  * about 15 ns to come in; that record runs 35 ns
-  if $case = 6
-    alterparam band_level=1
-    alterparam band_to=0
-    alterparam band_at=8n
-    alterparam quarter=46p
-    let stop = 35n
-  end
-
-  * EN LOW FROM 6 TO 12 NS, WRONG-SENSE SEED AT THE END OF THE GAP
-  * The tanks ring down with about 0.55 ns once the tails are off, so less than
-  * 0.2 mV of the I-leading ring is left when the seed puts 10 mV on tank Q and
-  * 1 mV on tank I in the Q-leading sense, 0.5 ns before en returns. The restart
-  * grows from 10 mV, which at 85 C and low supply takes about 10 ns to settle,
-  * so that record runs 35 ns.
-  if $case = 4
-    alterparam off_at=6n
-    alterparam off_for=6n
-    alterparam seed_at=11.5n
-    alterparam seed_i=80u
-    alterparam seed_q=-0.8m
-    let stop = 35n
   end
 
   * ENABLE FROM A 10:1 WRONG-SENSE SEED

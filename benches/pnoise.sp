@@ -52,16 +52,14 @@ let open_run = 0
 let f_open_prev = 0
 
 * SECANT SEARCH ON VTUNE FOR 5.25 GHZ
+* From its vtune at the slow corner, where the row is judged
 let target = 5.25e9
-let tune_prev = 0.7
-let tune_now = 0.85
+let tune_now = 0.722
+let tune_prev = 0
 let f_prev = 0
 let step = 0
 while step < 7
   let tune_run = tune_now
-  if step = 0
-    let tune_run = tune_prev
-  end
   alterparam tune_level=$&tune_run
   reset
   tran 2p 20n 0 2p
@@ -69,27 +67,30 @@ while step < 7
   meas tran edge_b when v(xdut.di_p)=v(xdut.di_n) rise=21 td=15n
   let f_run = 20/(edge_b - edge_a)
   echo pnoise search: vtune $&tune_run f $&f_run
-  if step > 0
-    if abs(f_run - target) < 5e6
-      break
-    end
-    let slope = (f_run - f_prev)/(tune_now - tune_prev)
-    let tune_next = tune_now + (target - f_run)/slope
-    if tune_next > 1.1
-      let tune_next = 1.1
-    end
-    if tune_next < 0.1
-      let tune_next = 0.1
-    end
-
-    * A search pinned at a clamp would divide by zero next; the last run stays the record
-    if abs(tune_next - tune_now) < 1e-6
-      break
-    end
-    let tune_prev = tune_now
-    let tune_now = tune_next
+  if abs(f_run - target) < 5e6
+    break
   end
+
+  * first step from the slope near the target, then secant
+  let slope = 1.2e9
+  if step > 0
+    let slope = (f_run - f_prev)/(tune_now - tune_prev)
+  end
+  let tune_next = tune_now + (target - f_run)/slope
+  if tune_next > 1.1
+    let tune_next = 1.1
+  end
+  if tune_next < 0.1
+    let tune_next = 0.1
+  end
+
+  * A search pinned at a clamp would divide by zero next; the last run stays the record
+  if abs(tune_next - tune_now) < 1e-6
+    break
+  end
+  let tune_prev = tune_now
   let f_prev = f_run
+  let tune_now = tune_next
   let step = step + 1
 end
 let carrier = f_run

@@ -24,14 +24,32 @@ set wr_vecnames
 
 * BAND CENTRES
 * 5.25 GHz (band 0) and 5.7875 GHz (band 1). The search starts from the vtune of
-* each centre at tt with the drawn cells extracted and moves by secant steps,
-* clamped to the pin's 0.1 to 1.1 V. Every run is a whole record timed over 20
-* cycles from 20 ns, and the last one is written; the measurement prints the
-* frequency it reached.
+* each centre found with the drawn cells extracted at the locked corner of the
+* same supply (tt at 1.2 V, slow at 1.14 V, fast at 1.26 V), so any other corner
+* only takes a step or two more, and moves by secant steps, clamped to the pin's
+* 0.1 to 1.1 V. Every run is a whole record timed over 20 cycles from 20 ns, and
+* the last one is written; the measurement prints the frequency it reached.
 let target_b0 = 5.25e9
 let target_b1 = 5.7875e9
 let start_b0 = 0.788
 let start_b1 = 0.869
+
+* Vectors first made after an analysis vanish with its plot at the next reset, so
+* the search state is made before the supply is read
+let target = 0
+let tune_now = 0
+let tune_prev = 0
+let f_prev = 0
+let step = 0
+op
+if v(vdd) < 1.17
+  let start_b0 = 0.729
+  let start_b1 = 0.789
+end
+if v(vdd) > 1.23
+  let start_b0 = 0.847
+  let start_b1 = 0.962
+end
 foreach level 0 1
   alterparam band_level=$level
   alterparam band_to=$level

@@ -69,7 +69,8 @@ foreach level 0 1
   let si_n = v(xdut.xc.xsi_n)
   let sq_p = v(xdut.xc.xsq_p)
   let sq_n = v(xdut.xc.xsq_n)
-  wrdata startup_b{$level}.txt en vdd tank_i tank_q lo0 lo90 lo180 lo270 tail_i tail_q tail_buf di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n vtune
+  let idd = -i(vdd)
+  wrdata startup_b{$level}.txt en vdd idd tank_i tank_q lo0 lo90 lo180 lo270 tail_i tail_q tail_buf di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n vtune
 end
 .endc
 .end

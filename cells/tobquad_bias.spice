@@ -45,9 +45,10 @@ XENSP en_sw enb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8
 * charge when their switches close. Each dummy is a MOS capacitor of the tail's
 * finger on the same gate line, whose channel forms as enb falls and takes that
 * charge back. The core's dummy has the unit's 10u finger; the buffer's has 40u
-* fingers, which take a little more charge per um than the tail's 20u. Counts
-* set on the kick bench at tt, slow, fast and ss, 1.14 V, 85 C, where every tail
-* is within 0.7 % of its DC current 10 ns after en.
+* fingers, which take a little more charge per um than the tail's 20u. The
+* counts were set from the gate lines' transient after en without oscillation at
+* tt, slow, fast and ss, 1.14 V, 85 C, where every tail is within 0.7 % of its DC
+* current 10 ns after en.
 XDC enb nb_core enb vss sg13_lv_nmos w=160u l=2u ng=16   $ a third of the sixteen core tail units
 XDB enb nb_buf enb vss sg13_lv_nmos w=720u l=0.8u ng=18   $ 0.45 of the four buffer tails in 40u fingers
 .ends tobquad_bias

@@ -2,6 +2,8 @@
 
 from contextlib import contextmanager
 
+import numpy as np
+
 from meas.crossings import frequency, frequency_after, zero_crossings
 from meas.devices import device_peaks
 from meas.errors import MeasError
@@ -22,6 +24,7 @@ TANKS = ("tank_i", "tank_q")
 TAILS = ("tail_i", "tail_q", "tail_buf")
 SETTLED_AFTER = 20e-9
 TAIL_AFTER = 10e-9
+OFF_MARGIN = 50e-12
 TAIL_CYCLES = 5
 DRIVE_GHZ = 5.85
 DRIVE_TOLERANCE_GHZ = 0.02
@@ -157,6 +160,13 @@ def startup(folder, env):
         with about(f"{table.path.name}: en"):
             enabled_at = enable_time(t, en, half_supply)
         oscillating(table, OUTPUTS + TANKS)
+
+        # supply with en low, before its edge
+        with about(f"{table.path.name}: idd"):
+            off = t < enabled_at - OFF_MARGIN
+            if np.count_nonzero(off) < 10:
+                raise MeasError(f"{np.count_nonzero(off)} points before en, 10 needed")
+            figures.append(("idd_off_ma", 1e3 * float(np.mean(table["idd"][off]))))
 
         # swing against the en-high run
         reach, settle = {}, []

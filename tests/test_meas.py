@@ -200,7 +200,8 @@ def startup_columns(t, tau_i=1.5e-9, tau_q=1.8e-9, final=0.6, f_hz=5.25e9, droop
     for name in ("tail_i", "tail_q", "tail_buf"):
         columns[name] = columns[name] * tail_scale
     columns.update({"en": np.clip((t - 1e-9) / 0.1e-9, 0.0, 1.0) * 1.2,
-                    "vdd": np.full_like(t, 1.2), "tank_i": tank_i, "tank_q": tank_q,
+                    "vdd": np.full_like(t, 1.2), "idd": np.where(t < 1e-9, 0.3e-3, 13e-3),
+                    "tank_i": tank_i, "tank_q": tank_q,
                     "lo0": tank_i / 2, "lo90": tank_q / 2, "lo180": -tank_i / 2,
                     "lo270": -tank_q / 2})
     return columns
@@ -224,9 +225,9 @@ def startup_figures(folder):
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert [name for name, _ in printed] == [
-        "t90_ns", "t90_ns", "lead_deg", "env_err_pct", "freq_err_pct", "tail_err_pct",
-        "vpeak_v", "vds_peak_v"] * 2
-    return printed[:8]
+        "idd_off_ma", "t90_ns", "t90_ns", "lead_deg", "env_err_pct", "freq_err_pct",
+        "tail_err_pct", "vpeak_v", "vds_peak_v"] * 2
+    return printed[:9]
 
 
 def test_reach_time_of_one_tank():
@@ -243,8 +244,10 @@ def test_reach_time_of_one_tank():
 
 def test_startup_bench_against_steady_run(tmp_path):
     write_startup(tmp_path)
-    t90_tanks, t90_outputs, lead, envelope, freq, tail, vpeak, vds_peak = (
+    idd_off, t90_tanks, t90_outputs, lead, envelope, freq, tail, vpeak, vds_peak = (
         value for _, value in startup_figures(tmp_path))
+    # the supply before the en edge only
+    assert idd_off == pytest.approx(0.3, rel=1e-6)
     # later tank: 1.8 ns * ln 10 = 4.14 ns, within half a period
     assert 4.10 < t90_tanks < 4.26
     assert 4.10 < t90_outputs < 4.26
@@ -269,7 +272,7 @@ def test_startup_bench_reads_droop_drift_and_tails(tmp_path):
     # 50% droop decaying with 5 ns is 50 exp(-4) = 0.916 % at 20 ns, and
     # 0.916 (1 - exp(-0.2)) / 0.2 = 0.830 % over the first 1 ns block
     write_startup(tmp_path, droop=0.5, tail_error=0.03, f_hz=5.2552e9)
-    _, _, _, envelope, freq, tail, _, _ = (value for _, value in startup_figures(tmp_path))
+    _, _, _, _, envelope, freq, tail, _, _ = (value for _, value in startup_figures(tmp_path))
     assert envelope == pytest.approx(0.830, rel=0.03)
     assert freq == pytest.approx(0.1, rel=0.02)
     assert tail == pytest.approx(3.0, abs=0.02)

@@ -30,6 +30,8 @@ WLAN_BANDS = ((5.15, 5.35), (5.725, 5.85))
 SWEEPS = (("tt", "extracted"), ("slow", "extracted"), ("fast", "extracted"),
           ("tt", "schematic"))
 STARTUP_CORNERS = ("tt", "slow")
+STARTUP_GROUPS = {"tanks": ("tank_i", "tank_q"), "outputs": ("lo0", "lo90", "lo180", "lo270")}
+STYLES = ("-", ":", "--", "-.")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 MARKERS = {0: "o", 1: "s"}
 QUADRATURE_LIMIT = 4.0
@@ -173,44 +175,47 @@ def read_startup(runs):
             t = table["time"]
             try:
                 enabled_at = enable_time(t, table["en"], table["vdd"] / 2)
-                tanks = {}
-                for name in ("tank_i", "tank_q"):
-                    tank = table[name]
-                    # the final value is the settled swing of the en-high run
-                    final = check_oscillation(steady["time"], steady[name])
-                    times, peaks = envelope(t, tank, 1 / frequency(t, tank))
-                    tanks[name] = (times - enabled_at, peaks, final,
-                                   reach_ns(t, tank, enabled_at, final))
+                for group, names in STARTUP_GROUPS.items():
+                    traces = {}
+                    for name in names:
+                        signal = table[name]
+                        # the final value is the settled swing of the en-high run
+                        final = check_oscillation(steady["time"], steady[name])
+                        times, peaks = envelope(t, signal, 1 / frequency(t, signal))
+                        traces[name] = (times - enabled_at, peaks, final,
+                                        reach_ns(t, signal, enabled_at, final))
+                    envelopes[corner, band, group] = traces
             except MeasError as error:
                 raise MeasError(f"{table.path}: {error}") from None
-            envelopes[corner, band] = tanks
     return envelopes
 
 
 def plot_startup(envelopes):
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.6), sharey=True)
-    for band, axes in zip(RANGES, panels):
-        for corner in STARTUP_CORNERS:
-            tanks = envelopes[corner, band]
-            for name, style in (("tank_i", "-"), ("tank_q", ":")):
-                times, peaks, _, _ = tanks[name]
-                axes.plot(times * 1e9, peaks, style, color=COLOURS[corner],
-                          label=f"{corner}, {name}")
-            # the later tank sets t90, as in the startup bench
-            name = max(tanks, key=lambda tank: tanks[tank][3])
-            _, _, final, t90 = tanks[name]
-            axes.plot([t90], [0.9 * final], "o", color=COLOURS[corner])
-            axes.axhline(final, color=COLOURS[corner], linestyle=":", linewidth=0.8)
-            axes.axvline(t90, color=COLOURS[corner], linestyle="--", linewidth=0.8)
-            axes.annotate(f"{corner}: t90 {t90:.2f} ns", (t90, 0.9 * final),
-                          xytext=(8, -14 - 12 * STARTUP_CORNERS.index(corner)),
-                          textcoords="offset points", fontsize=8, color=COLOURS[corner])
-        axes.set_title(f"{RANGES[band]} (band = {band}), vtune 0.1 V", fontsize=9)
+    figure, panels = plt.subplots(2, 2, figsize=(8, 6), sharex=True)
+    for row, group in enumerate(STARTUP_GROUPS):
+        for band in RANGES:
+            axes = panels[row, band]
+            for corner in STARTUP_CORNERS:
+                traces = envelopes[corner, band, group]
+                for number, name in enumerate(traces):
+                    times, peaks, _, _ = traces[name]
+                    axes.plot(times * 1e9, peaks, STYLES[number], color=COLOURS[corner],
+                              linewidth=1, label=f"{corner}, {name}")
+                # the latest trace sets t90, as in the startup bench
+                name = max(traces, key=lambda trace: traces[trace][3])
+                _, _, final, t90 = traces[name]
+                axes.plot([t90], [0.9 * final], "o", color=COLOURS[corner])
+                axes.axhline(final, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+                axes.annotate(f"{corner}: t90 {t90:.2f} ns", (t90, 0.9 * final),
+                              xytext=(8, -14 - 12 * STARTUP_CORNERS.index(corner)),
+                              textcoords="offset points", fontsize=8, color=COLOURS[corner])
+            axes.set_title(f"{group}, {RANGES[band]} (band = {band}), vtune 0.1 V", fontsize=9)
+            axes.set_xlim(-0.5, 30)
+            axes.grid(alpha=0.3)
+        panels[row, 0].set_ylabel(f"differential envelope, {group} (V)")
+        panels[row, 0].legend(fontsize=6, loc="lower right", ncol=2)
+    for axes in panels[1]:
         axes.set_xlabel("time from en (ns)")
-        axes.set_xlim(-0.5, 30)
-        axes.grid(alpha=0.3)
-    panels[0].set_ylabel("differential tank envelope (V)")
-    panels[0].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     save_png(figure, "startup.png")
 
@@ -301,9 +306,9 @@ def main(arguments):
 
         envelopes = read_startup(runs)
         plot_startup(envelopes)
-        for (corner, band), tanks in envelopes.items():
-            print(f"plots: t90 {corner} band {band}: "
-                  + ", ".join(f"{name} {tanks[name][3]:.3f} ns" for name in tanks))
+        for (corner, band, group), traces in envelopes.items():
+            print(f"plots: t90 {corner} band {band} {group}: "
+                  + ", ".join(f"{name} {traces[name][3]:.3f} ns" for name in traces))
 
         write_mismatch_table(out, read_mismatch_samples(runs))
         plot_quadrature()

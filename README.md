@@ -8,119 +8,133 @@ winding drives the other VCO's sources. A band pin selects 5.15 to 5.35 GHz or
 mixer.
 
 ```
- iref band                                   vdd (centre taps of P_I, P_Q)
-   |    |                                     |
- +-v----v------+  nb_core, vg       +---------+------ TF_I -----------+
+ iref band en                                 vdd (centre taps of P_I, P_Q)
+   |    |  |                                   |
+ +-v----v--v---+  nb_core, vg       +---------+------ TF_I -----------+
  | tobquad_bias|------------+       | P_I : di_p -- vdd -- di_n       |
  | mirrors, vg |  sw, swb   |       | S1_I: gi_n -- vg  -- gi_p       | gates of pair I
- | band inv.   |--------+   |       | S2_I: sq_p -- tq  -- sq_n       | sources of pair Q, in phase
- +-------------+        |   |       +---------------------------------+
-       | nb_buf         v   v       +---------------------------------+
-       |           +--------------+ | P_Q : dq_p -- vdd -- dq_n       |
-       |   en ---->| tobquad_core | | S1_Q: gq_n -- vg  -- gq_p       | gates of pair Q
-       |  (and the | pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
-       |  buffers) | varactors    | +---------------- TF_Q -----------+
-       |  vtune -->| range bank   |
-       |           | S2 phase RC  |
-       |           +--------------+
-       v
+ | band inv.,  |--------+   |       | S2_I: sq_p -- tq  -- sq_n       | sources of pair Q, in phase
+ | en drivers  |        |   |       +---------------------------------+
+ | and dummies |        v   v       +---------------------------------+
+ +-------------+   +--------------+ | P_Q : dq_p -- vdd -- dq_n       |
+   | nb_buf  en_sw-| tobquad_core | | S1_Q: gq_n -- vg  -- gq_p       | gates of pair Q
+   |   (and the    | pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
+   |    buffers)   | varactors    | +---------------- TF_Q -----------+
+   |     vtune --->| range bank   |
+   |               | S2 phase RC  |   S2 ends and tail taps reach the core
+   |               +--------------+   over routes with L, R and C
+   v
    di_p,di_n --> buf0   (+,-) --> lo0_p/n      buf180 (-,+) --> lo180_p/n
    dq_p,dq_n --> buf90  (+,-) --> lo90_p/n     buf270 (-,+) --> lo270_p/n
 ```
 
 ## Results
 
-All figures below come from one whole run, `signoff run signoff/tobquad.toml`
-on 2026-12-23, whose table is kept in `runs/tobquad_signoff.md`. Every bench of
-that run simulated the drawn core, buffers and bias as extracted (`make
-layout`, Magic's capacitance extraction, one transistor instance a finger,
-pre_layout = 0) inside the schematic top, with the transformers as lumped
-models and estimated loads on the routes between the cells; signoff marks
-every row as met on the extracted netlists. The model row alone comes from
-the model bench run on its own, `signoff sim signoff/tobquad.toml model
---corner tt,slow,fast` on 2026-12-23 (`runs/attempts/model_4.md`), which fits
-the Verilog-A model to the extracted core and compares both in the same top.
-The datasheet is `doc/datasheet.md`. Corners: tt (27 C, 1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs,
-85 C, 1.26 V).
+All figures below come from one whole CI run, `.ci/run` in a fresh clone on
+2026-12-24, whose table of `signoff run signoff/tobquad.toml` is kept in
+`runs/tobquad_signoff.md`. Every bench of that run simulated the drawn core,
+buffers and bias as extracted (`make layout`, Magic's capacitance extraction,
+one transistor instance a finger, pre_layout = 0) inside the schematic top,
+with the transformers as lumped models and estimated routes between the cells;
+signoff marks every row as judged on the extracted netlists. The model row
+compares the Verilog-A model, fitted in the same run, with the extracted core
+in the same top. The datasheet is `doc/datasheet.md`. Corners: tt (27 C,
+1.2 V), slow (ss, wcs, -20 C, 1.14 V), fast (ff, bcs, 85 C, 1.26 V).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.04 deg | tt | extracted |
-| function, every corner | 86 to 94 deg | 90.05 deg | fast | extracted |
-| cover_low_bottom | at most 5.15 GHz | 5.047 GHz | fast | extracted |
-| cover_low_top | at least 5.35 GHz | 5.454 GHz | slow | extracted |
+| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.03 deg | tt | extracted |
+| function, every corner | 86 to 94 deg | 90.03 deg | fast | extracted |
+| cover_low_bottom | at most 5.15 GHz | 5.046 GHz | fast | extracted |
+| cover_low_top | at least 5.35 GHz | 5.467 GHz | slow | extracted |
 | cover_high_bottom | at most 5.725 GHz | 5.337 GHz | fast | extracted |
-| cover_high_top | at least 5.85 GHz | 5.961 GHz | slow | extracted |
-| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 0.76 deg | tt | extracted |
-| quadrature_stretch | +/-2 deg | 0.76 deg | tt | extracted |
-| startup_time | at most 10 ns | 3.44 ns | slow | extracted |
-| startup_order | 45 to 135 deg | 90.03 deg | tt | extracted |
-| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 739 mVpp | slow | extracted |
-| power, supply current | at most 20 mA | 13.37 mA | tt | extracted |
-| phase_noise, Leeson estimate at 1 MHz | at most -105 dBc/Hz | -108.67 dBc/Hz | slow | extracted (estimate) |
-| phase_noise_stretch | at most -112 dBc/Hz | -108.67 dBc/Hz, missed | slow | extracted (estimate) |
-| model, frequency against transistors, six points | at most 0.5 % | 0.765 %, missed (tt 0.419 %, slow 0.393 %) | fast | model against extracted, pending |
-| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.56 to 90.47 deg | tt | extracted |
-| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.05 deg | slow | extracted |
-| order_tune (project), both ends of tuning | 86 to 94 deg | 90.03 deg | fast | extracted |
-| device_voltage_tune (project), largest terminal pair | at most 1.6 V | 1.575 V | fast | extracted |
-| device_vds (project), pair Vds | at most 1.5 V | 0.731 V | slow | extracted |
-| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.454 to 2.571 mA | slow, fast | extracted |
-| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.934 to 2.080 mA | slow, fast | extracted |
+| cover_high_top | at least 5.85 GHz | 5.983 GHz | slow | extracted |
+| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 0.73 deg | tt | extracted |
+| quadrature_stretch | +/-2 deg | 0.73 deg | tt | extracted |
+| startup_time, tanks and outputs against the en-high swing | at most 10 ns | 7.34 ns | fast | extracted |
+| startup_order | 45 to 135 deg | 90.02 deg | fast | extracted |
+| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 703 mVpp | slow | extracted |
+| power, supply current | at most 20 mA | 13.66 mA | tt | extracted |
+| phase_noise, Leeson and bias parts at 1 MHz | at most -105 dBc/Hz | -108.70 dBc/Hz | slow | extracted (estimate) |
+| phase_noise_stretch | at most -112 dBc/Hz | -108.70 dBc/Hz, missed | slow | extracted (estimate) |
+| model, frequency against transistors, six points | at most 0.5 % | 0.688 %, missed (tt 0.604 %, slow 0.519 %) | fast | model against extracted, pending |
+| model_check_c, model_check_g (project), block check | 1 % and 5 % | 0.28 % and 4.58 % | tt, slow | model against extracted |
+| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.60 to 90.39 deg | tt | extracted |
+| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.03 deg | slow | extracted |
+| order_tune (project), both ends of tuning | 86 to 94 deg | 90.02 deg | fast | extracted |
+| quad_centre (project), quad against its band centre | at most 20 MHz | 2.75 MHz | tt | extracted |
+| device_voltage (project), largest terminal pair | at most 1.6 V | 1.552 V | fast | extracted |
+| device_vds (project), pair Vds | at most 1.5 V | 0.727 V | slow | extracted |
+| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.441 to 2.560 mA | slow, fast | extracted |
+| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.925 to 2.086 mA | slow, fast | extracted |
+| startup_settled (project), envelopes from 20 ns after en | at most 5 % | 0.66 % | fast | extracted |
+| startup_frequency (project), from 20 ns after en | at most 0.1 % | 0.014 % | slow | extracted |
+| startup_tails (project), 10 ns after en | at most 2 % | 0.60 % | slow | extracted |
+| startup_device_voltage, startup_device_vds (project) | 1.6 V, 1.5 V | 1.508 V, 0.739 V | fast, slow | extracted |
 
-Each drawn cell also passes its own sign-off (SIGNOFF PASS on 2026-12-23): the
-kit's KLayout DRC finds no error, Magic and Netgen match the schematic, and
-the cell's own row is met on its extraction.
+Each drawn cell also passes its own sign-off in the same CI run (SIGNOFF
+PASS): the kit's KLayout DRC finds no error, Magic and Netgen match the
+schematic, and the cell's own row is met on its extraction.
 
 | Configuration | Cell size | Row at tt, extracted |
 |---|---|---|
-| `signoff/tobquad_core.toml` | 220.40 x 98.45 um | lead 90.04 deg (quad, whole circuit) |
-| `signoff/tobquad_buf.toml` | 41.39 x 32.41 um | swing 686 mVpp, output pole 12.95 GHz (buf bench) |
-| `signoff/tobquad_bias.toml` | 71.06 x 41.36 um | buffer tail 1.911 mA with its drain at 0.35 V (bias bench) |
+| `signoff/tobquad_core.toml` | 220.40 x 98.45 um | I leads Q by 90.03 deg (86 to 94) |
+| `signoff/tobquad_buf.toml` | 41.39 x 32.41 um | 691.85 mVpp at 5.85 GHz into 60 fF (at least 400); output pole 12.90 GHz (at least 12) |
+| `signoff/tobquad_bias.toml` | 116.46 x 68.06 um | buffer tail 1.933 mA from 100 uA (1.9 to 2.1) |
 
 The planted open finger (`tests/faults/open_finger.patch`) fails LVS in the
 core's configuration, as it must. `signoff/tobquad.toml` holds the two circuit
 faults, each a patch in `tests/faults/` applied to a copy:
 
 - `s2_in_phase` joins S2_Q to pair I's sources in phase. The VCOs then lock
-  in phase (lead 0.004 deg at tt in a patched copy), and signoff sees the
-  function row fail.
+  in phase (lead -0.003 to 0.055 deg at the band centres in the CI run's
+  patched copy), and signoff sees the row order_tune fail at both ends of
+  tuning. It is aimed at the tune bench, four fixed runs a corner, because
+  quad's band-centre search wanders for up to twelve runs once I and Q lock in
+  phase.
 - `band_swapped` swaps sw and swb inside the bias, so the transistors run in
-  the other range while the model follows the band pin. In a patched copy the
-  model bench at tt reads 7.94 %. signoff cannot judge it while the model row
-  misses at fast without the fault, so it stays in `signoff/pending`.
+  the other range while the model follows the band pin. On the earlier circuit
+  a patched copy's model bench at tt read 7.94 %. signoff cannot judge it
+  while the model row misses without the fault, so it stays in
+  `signoff/pending`.
 
- The core's plot is
-`doc/plots/tobquad_core_layout.png` (`make layout-plot`).
+The core's plot is `doc/plots/tobquad_core_layout.png` (`make layout-plot`).
 
 Every tail sits in saturation at the operating point: the core tail units keep
-0.160 V above Vdsat at slow and 0.099 V at ss, 1.14 V, 85 C, the buffer tails
-0.149 and 0.110 V (headroom bench, schematic, `make crossings`). The core tails
-carry 2.5 mA each, 25 times iref, below the first plan's 3.2 mA because the
-drain peak at fast reaches the 1.6 V row at about 2.75 mA.
+0.159 V above Vdsat at slow and 0.098 V at ss, 1.14 V, 85 C, the buffer tails
+0.082 V at the latter (headroom and buf_op benches, schematic, `make
+crossings`). The core tails carry 2.5 mA each, 25 times iref, below the first
+plan's 3.2 mA because the drain peak at fast reaches the 1.6 V row at about
+2.75 mA.
 
 The crossings (ff/wcs and ss/bcs at -20 and 85 C; ss and ff at 1.14 V, 85 C)
-were run outside CI with the drawn cells extracted (`make crossings` on
-2026-12-23); signoff's own output, misses included, is kept in
+were run outside CI with the drawn cells extracted (`make crossings
+CROSSINGS_JOBS=4` on 2026-12-24; the two order runs at 85 C, 1.14 V again with
+`tools/crossing.sh` after the restart case was lengthened, then `make
+crossings-report`); signoff's own output, misses included, is kept in
 `runs/crossings.md`.
 
 - Coverage is met at every crossing. The least margin is 0.8 % on the low
-  range's bottom at ss/bcs/85 C (5.109 GHz against 5.15).
-- t90 is 4.63 ns at ss, 1.14 V, 85 C, order holds 90.01 to 90.06 deg, and
-  drive is 740 to 816 mVpp at the three crossings where it runs.
-- Five mismatch samples at each ff/ss crossing give at most 0.55 deg at mean
+  range's bottom at ss/bcs/85 C (5.110 GHz against 5.15).
+- t90 is 9.54 ns at ff, 1.14 V, 85 C and 10.61 ns at ss, 1.14 V, 85 C, where
+  the start-up row is missed in the low range (listed in `signoff/pending`).
+  The bias no longer doubles the tail current after enable, which had made
+  start-up look faster (4.63 ns at that crossing before).
+- Order holds 90.01 to 90.03 deg, and drive is 720 to 800 mVpp at the three
+  crossings where it runs.
+- Five mismatch samples at each ff/ss crossing give at most 0.66 deg at mean
   + 3 sigma, with I leading in every sample.
-- Every tail keeps at least 99 mV above Vdsat (headroom and buf_op benches,
-  schematic).
-- The extracted buffer's output pole reads 9.21 and 9.47 GHz at ss, 1.14 V,
-  85 C and ff/wcs/85 C, against the plan's 12 GHz at typical (12.95 GHz
-  there). These are listed misses of that budget row; drive is met at the
-  same crossings.
+- The extracted buffer's output pole reads 9.17 and 9.43 GHz at ss, 1.14 V,
+  85 C and ff/wcs/85 C, against the plan's 12 GHz at typical. These are listed
+  misses of that budget; drive is met at the same crossings.
 
-The phase-noise figure is Leeson's equation in Lee and Hajimiri's form, with
-the loaded Q and Rp of the tank from `.ac`, the noise factor from `.noise` with
-the loop opened at the gates, and the swing from a transient. ngspice has no
-periodic noise analysis, so it is an estimate and is reported as one. The
+The phase-noise figure is the sum of two parts. The first is Leeson's equation
+in Lee and Hajimiri's form, with the loaded Q and Rp of the tank from `.ac` on
+an open-loop copy tuned to the carrier, the noise factor from `.noise` with the
+loop opened at the gates, and the swing from a transient (-108.93 dBc/Hz at
+slow). The second is the bias noise that reaches the tail gates at 1 MHz
+through the measured pushing, (K_I i_n)^2 / (2 fm^2) (-121.62 dBc/Hz). ngspice
+has no periodic noise analysis, so it is an estimate and is reported as one. The
 mismatch rows run at the typical corner only.
 
 ## Use
@@ -159,7 +173,7 @@ also lists the parts of the specification not built yet; CI prints it.
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V; -20 to 85 C |
 | iref | input current | 100 uA into a diode-connected NMOS |
-| en | CMOS input | 1 = on; 0 = every tail off |
+| en | CMOS input | 1 = on; 0 = every tail off (series switches above the tails, so the mirror gates stay biased) |
 | band | CMOS input | 0 = low range 5.15 to 5.35 GHz, 1 = high range 5.725 to 5.85 GHz |
 | vtune | analog input | 0.1 to 1.1 V, varactor sources and drains only |
 | lo0_p/n, lo90_p/n, lo180_p/n, lo270_p/n | CML outputs | at least 400 mVpp differential into 60 fF per side |
@@ -170,13 +184,17 @@ also lists the parts of the specification not built yet; CI prints it.
 |---|---|
 | `cells/tobquad_core.spice` (drawn) | pairs I and Q (192u/0.13u in 12u fingers), tails of eight repeated 30u/2u units under 120u en switches, inversion-mode varactors (eight 10u/0.5u per node), range bank (0.33 pF MIMs, 120u switch), fixed 0.155 pF MIM, S2 phase network (9.2 ohm rsil per S2 end, 1 pF across the sources) |
 | `cells/tobquad_xfmr.spice` (model) | trifilar transformer, lumped: primary 1.2 nH, gate winding 0.75 nH (k 0.8), source winding 0.2 nH (k 0.7), each two coupled halves, Q = 10 at 5.25 GHz |
-| `cells/tobquad_buf.spice` (drawn) | CML stage: 24u input pair in 6u fingers, 150 ohm rsil loads, 2 mA tail of twenty 20u/0.8u fingers above a 16u en switch |
-| `cells/tobquad_bias.spice` (drawn) | 9.6u/2u iref diode and filter to nb_core, buffer reference through an 80u/2u PMOS mirror into a 20u/0.8u diode on a replica of the buffer's en switch, vg filter, band inverters |
-| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias, estimated loads of the routes between them |
+| `cells/tobquad_buf.spice` (drawn) | CML stage: 24u input pair in 6u fingers, 150 ohm rsil loads, 160u en switch, 2 mA tail of twenty 20u/0.8u fingers on an always-on 16u degeneration device |
+| `cells/tobquad_bias.spice` (drawn) | 9.6u/2u iref diode and 10 kohm filter to nb_core with a 24 pF MOS capacitor, buffer reference through a 1:4 PMOS mirror into a 78u/0.8u diode on a replica of the degeneration device, vg filter, band inverters, en inverters (enb, en_sw), enable dummies on nb_core (sixteen 10u/2u fingers) and nb_buf (eighteen 40u/0.8u fingers) |
+| `cells/tobquad.spice` | top level: two transformers, core, four buffers, bias; `tobquad_routes`, the estimated routes between coils and core: each S2 end and tail tap with its partial inductance, the coupling of the two ends of a pair, Rparasitic and wire capacitance, and wire capacitance on the tank and gate routes |
 
-The buffers carry their own en switch, so nb_buf stays biased and the bias block
-has no en pin. No block has a feedback amplifier or a self-biased loop: every
-current is mirrored from iref.
+With en low every tail sits at Vds = 0 under its open switch while nb_core and
+nb_buf stay biased. When en rises, the tails saturate and give back part of
+their channel charge to their gate lines; the enable dummies, MOS capacitors of
+the tails' own fingers driven from enb, take it back, so every tail is within
+1 % of its steady current 10 ns after en (doc/notes/enable-kick.md,
+doc/notes/buffer-enable-starved.md). No block has a feedback amplifier or a
+self-biased loop: every current is mirrored from iref.
 
 ## Layout
 
@@ -207,58 +225,74 @@ lumped models with no layout.
   south edge.
 - The buffer (41.39 x 32.41 um) holds its input pair in one row of ten 6u
   fingers (p, n, p in common centroid, a dummy at each end), the two rsil loads
-  side by side, and twenty 20u tail fingers with a dummy at each end beside
-  its en switch. Inputs leave on Metal5 at the west edge, outputs on Metal5 at
-  the east edge.
-- The bias cell (71.06 x 41.36 um) draws exactly the schematic's fingers: the
-  two 9.6u/2u mirror devices side by side, the PMOS mirror interdigitated in
-  one NWell, the 36.5 um vg MIM and both rppd resistors, with every port on
-  Metal3.
+  side by side, twenty 20u tail fingers with a dummy at each end, the en
+  switch in one row of eight 20u fingers beside the tail, directly under the
+  pair's common source, and the degeneration device. Inputs leave on Metal5
+  at the west edge, outputs on Metal5 at the east edge.
+- The bias cell (116.46 x 68.06 um) draws exactly the schematic's fingers: the
+  two 9.6u/2u mirror devices side by side, the 1:4 PMOS mirror in two rows of
+  ten 20u fingers in one NWell with the diode's fingers in the middle of each
+  row, the filter MOS capacitor in a band along the north edge, the enable
+  dummies and drivers, the 36.5 um vg MIM and both rppd resistors, with every
+  port on Metal3.
 
 The extracted netlists hold 256 transistor instances in the core (32 of them
-dummies), 34 in each buffer (4 dummies) and 17 in the bias cell, 409 in the
-whole circuit against 84 in the schematic. One 30 ns transient of the whole
-circuit takes 84.5 s of user CPU at tt on one thread (`/usr/bin/time` on the
-quad deck of `signoff sim` cut to one band, while other runs shared the
-machine), over the 60 s budget; see `doc/notes/extracted-transient-time.md`
-and `signoff/pending`. The record run took 19 min 34 s of wall time and
-5,134 s of CPU with `-j 5`, while `make crossings` ran beside it. One whole
-CI run, `.ci/run` in a fresh clone of 30f2385 with an empty HOME on
-2026-12-23, took 31 min 56 s of wall time on this 8-core machine (10,188 s of
-user CPU), with no other run beside it: 42 tests passed, SIGNOFF OPEN for
-`tobquad` (the model row at fast and the band-swap fault, both pending) and
-SIGNOFF PASS for `tobquad_core`, `tobquad_buf` and `tobquad_bias`. In it the
-`tobquad` spec check took 1,206 s and its faults 547 s. Only README and
-review text was committed after that clone.
+dummies), 42 in each buffer and 85 in the bias cell, 509 in the whole circuit.
+One 30 ns transient of the whole circuit takes 110 s of user CPU at tt on one
+thread while other runs shared the machine, over the plan's 60 s budget (see
+`signoff/pending`). One whole CI run, `.ci/run` in a fresh clone of ffccb5f
+with an empty HOME on 2026-12-24, took 48 min 16 s of wall time on this
+8-core machine (15,738 s of user CPU), with no other run beside it: 68 tests
+passed, SIGNOFF OPEN for `tobquad` (the model row and the band-swap fault,
+both pending) and SIGNOFF PASS for `tobquad_core`, `tobquad_buf` and
+`tobquad_bias`. In it the `tobquad` spec check took 1,648 s and its faults
+854 s. Only README and review text was committed after that clone.
 
 ## Model
 
 `model/tobquad_core.va` is a Verilog-A model of the core with the core's ports
 and the band pin, built by OpenVAF (`make model`, into `build/model/`) and
-loaded through `spice.osdi`. Per tank it holds each pair device's current law
-and its gate, drain and source charges (a Ward-Dutton channel charge, the
-overlaps with their voltage slope, the body effect), the drain node's
-varactors and wiring as tanh steps in vd and in vd - vtune, the fixed MIM, the
-bank with its series loss switched by the band pin (band = 0, bank on), the S2
-rsil and MIM, and the tail as a current sink with its node capacitance.
+loaded through `spice.osdi`. Per tank it holds:
+
+- each pair device's current, a charge-based law in its terminal voltages
+  against vss, odd in vds, with the body effect, barrier lowering, mobility and
+  velocity saturation and channel-length modulation;
+- its gate, drain and source charges (a Ward-Dutton channel charge and the
+  overlaps with their voltage slope);
+- the drain node's varactor channels, whose charge returns through vtune, and
+  the rest of the node, which returns to vss, as tanh steps in vd - vtune and
+  in vd, and vtune's own remaining capacitance;
+- the fixed MIM, the bank with its series loss switched by the band pin (band =
+  0, bank on), a tank loss quadratic in vtune for each band, the S2 rsil and
+  MIM, and the tail as a current sink with its node capacitance.
 
 The model bench (`python3 -m model.bench`, a command bench) fits it at the
 run's corner from the extracted core held on voltage sources: DC sweeps for
 the source level, the tail and the pair's current over vgs and vds, and
 5.3 GHz `.ac` sweeps of the pair's terminal charges over a vgs-vds grid, of
-each node at the operating point in both bands, and of the drain over vd
-(-0.6 to +0.6 V about vdd) at five vtune in both bands. It then runs the model
-top (`cells/tobquad.spice` with the core instance replaced) and the
-transistor top at vtune 0.1, 0.6 and 1.1 V in each range and prints
-freq_err_pct, the largest of the six frequency errors. One corner takes 380
-to 450 s of CPU (`cpu_s`), most of it in the six transistor transients.
-Below 0.5 % at tt and slow, it misses at fast (0.765 % at the top of the high
-range), where the model's swing is 4 to 9 % high; see `runs/attempts/`.
+each node at the operating point in both bands, and of the drain and vtune
+over vd (-0.6 to +0.6 V about vdd) at five vtune in both bands. The current
+law is fitted over a window fixed from the swing: vgs within 0.3 V of the
+operating point and within 0.2 V of the line that the cross-coupled gates
+trace, every vds from 0.02 V and currents up to twice the tail's. A block
+check then drives the held core's drains and gates with sinusoids at three
+points away from the judged ones, on the transistors and on the model, and
+prints the drain's capacitance and conductance errors (check_c_pct,
+check_g_pct). Last, the bench runs the model top (`cells/tobquad.spice` with
+the core instance replaced) and the transistor top at vtune 0.1, 0.6 and 1.1 V
+in each range and prints freq_err_pct, the largest of the six frequency
+errors. One corner takes about 600 to 700 s of CPU (`cpu_s`).
+
+The block check is met at every corner, and the row is not: the model runs
+0.5 to 0.7 % low at the top of the high range, with its capacitance 0.5 to
+0.8 % high under the transistors' own waveforms and its swing 2 to 4 % high
+(`runs/attempts/`, `signoff/pending`).
 
 `make model-map` (outside CI) fits the model at tt, tunes it to the edges and
 centre of each band and maps phase error and image rejection against a
 capacitance step on tank Q (0 to 2 %) and the S2 winding's voltage ratio (0.5
-to 1.5 times); one 1 % step also runs on the transistors. The table is in
+to 1.5 times); a 1 % step at each band's centre also runs on the transistors,
+and the model's change must lie within 10 % of theirs. The table is in
 `runs/model_map.md` and the plot in `doc/plots/model_map.png`.
 
 ## Benches
@@ -270,14 +304,21 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 
 | Bench | Runs | Prints |
 |---|---|---|
-| quad | each range at the vtune of its band centre at tt with the drawn cells extracted (0.788 and 0.883 V) | lead_deg, f_ghz, swing_mvpp, vpeak_v, vds_peak_v, tail_i_ma, tail_q_ma, tail_buf_ma, idd_ma |
+| quad | each range at its band centre, 5.25 and 5.7875 GHz, by a secant search on vtune from the centre's vtune at the locked corner of the same supply | lead_deg, f_ghz, centre_err_mhz, swing_mvpp, vpeak_v, vds_peak_v, tail_i_ma, tail_q_ma, tail_buf_ma, idd_ma, vtune_v |
 | tune | vtune 0.1 and 1.1 V in each range | f_low_min/max_ghz, f_high_min/max_ghz, lead_deg, vpeak_v, vds_peak_v |
-| order | wrong sense at full swing in each range, band change at 12 ns, en low 2 ns at 10 ns, enable from a 10:1 wrong-sense seed | lead_deg |
+| order | wrong sense at full swing in each range, enable from a 10:1 wrong-sense seed | lead_deg |
+| order_change | band 0 to 1 and 1 to 0 while running, en low from 6 to 12 ns with a 10:1 wrong-sense seed in the gap | lead_deg |
 | mismatch | one mismatch sample at vtune 0.788 V (5.25 GHz at tt with the drawn cells extracted) | err_deg, lead_deg |
-| startup | en rising at 0.5 ns in each range, vtune 0.1 V | t90_ns, lead_deg |
-| drive | secant search on vtune for 5.85 GHz in the high range | swing_mvpp, f_ghz |
-| pnoise | search for 5.25 GHz, then `.ac` and `.noise` on an open-loop copy | pn_1mhz_dbc, ql, rp_ohm, noise_factor, amp_v |
-| model (command) | fit of the model at the corner, then six transients on each top | freq_err_pct, f_transistors_*, f_model_*, err_*, swing_ratio_*, fit_*, cpu_s |
+| startup | in each range at vtune 0.1 V, an en-high run (25 ns) for the steady swing and frequency, then en rising at 0.5 ns (30 ns) | idd_off_ma (supply before en rises), t90_ns (tanks, then outputs), lead_deg, env_err_pct, freq_err_pct, tail_err_pct, vpeak_v, vds_peak_v |
+| drive | secant search on vtune for 5.85 GHz in the high range, from its vtune at slow | swing_mvpp, f_ghz |
+| pnoise | search for 5.25 GHz from its vtune at slow; pushing from iref at 90 and 110 uA; the open-loop copy's own vtune searched until it resonates at the carrier, then `.ac` and `.noise` there; `.noise` of the tail gates against iref | pn_1mhz_dbc (Leeson and bias parts summed), pn_leeson_dbc, pn_bias_dbc, pushing_mhz_per_ua, bias_noise_pa_rthz, f_open_ghz, ql, rp_ohm, noise_factor, amp_v |
+| model (command) | fit of the model at the corner, the block check, then six transients on each top | freq_err_pct, check_c_pct, check_g_pct, f_transistors_*, f_model_*, err_*, swing_ratio_*, fit_*, cpu_s |
+
+t90 runs from en's 50 % point to the first half cycle at 90 % of the en-high
+run's settled swing, for the later of the two tanks and separately for the
+latest of the four outputs. From 20 ns after en the envelopes (1 ns blocks)
+and the frequency are compared with the en-high run, and the three tails
+(five cycles from 10 ns after en) with its mean.
 
 `benches/blocks/` holds the buffer and bias block benches and `benches/headroom.sp` reads every tail's Vds - Vdsat at the operating point of the whole circuit. They run through `benches/crossings.toml` (`make blocks`, `make crossings`). headroom and the buffer's operating point (`buf_op`) probe devices, which the extracted netlists renumber, so they run on the schematic.
 

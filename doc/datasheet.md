@@ -10,25 +10,29 @@ drain load of one VCO, its first secondary drives that VCO's gates, and its
 second secondary drives the other VCO's sources. Tuning uses inversion-mode
 sg13_lv NMOS varactors, and the band pin switches a cap_cmim bank. Four CML
 buffers with rsil loads drive the mixer. Every current is mirrored from a
-100 uA reference, and en turns every tail off.
+100 uA reference, and en turns every tail off through series switches above
+the tails. The bias cell buffers en and drives MOS-capacitor dummies on the
+tails' gate lines, which take back the charge the tails give up when they
+turn on, so the currents are at their steady values within 1 % 10 ns after
+en.
 
 ```
- iref band                                   vdd (centre taps of P_I, P_Q)
-   |    |                                     |
- +-v----v------+  nb_core, vg       +---------+------ TF_I -----------+
+ iref band en                                 vdd (centre taps of P_I, P_Q)
+   |    |  |                                   |
+ +-v----v--v---+  nb_core, vg       +---------+------ TF_I -----------+
  | tobquad_bias|------------+       | P_I : di_p -- vdd -- di_n       |
  | mirrors, vg |  sw, swb   |       | S1_I: gi_n -- vg  -- gi_p       | gates of pair I
- | band inv.   |--------+   |       | S2_I: sq_p -- tq  -- sq_n       | sources of pair Q, in phase
- +-------------+        |   |       +---------------------------------+
-       | nb_buf         v   v       +---------------------------------+
-       |           +--------------+ | P_Q : dq_p -- vdd -- dq_n       |
-       |   en ---->| tobquad_core | | S1_Q: gq_n -- vg  -- gq_p       | gates of pair Q
-       |  (and the | pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
-       |  buffers) | varactors    | +---------------- TF_Q -----------+
-       |  vtune -->| range bank   |
-       |           | S2 phase RC  |
-       |           +--------------+
-       v
+ | band inv.,  |--------+   |       | S2_I: sq_p -- tq  -- sq_n       | sources of pair Q, in phase
+ | en drivers  |        |   |       +---------------------------------+
+ | and dummies |        v   v       +---------------------------------+
+ +-------------+   +--------------+ | P_Q : dq_p -- vdd -- dq_n       |
+   | nb_buf  en_sw-| tobquad_core | | S1_Q: gq_n -- vg  -- gq_p       | gates of pair Q
+   |   (and the    | pairs, tails | | S2_Q: si_n -- ti  -- si_p       | sources of pair I, anti-phase
+   |    buffers)   | varactors    | +---------------- TF_Q -----------+
+   |     vtune --->| range bank   |
+   |               | S2 phase RC  |   S2 ends and tail taps reach the core
+   |               +--------------+   over routes with L, R and C
+   v
    di_p,di_n --> buf0   (+,-) --> lo0_p/n      buf180 (-,+) --> lo180_p/n
    dq_p,dq_n --> buf90  (+,-) --> lo90_p/n     buf270 (-,+) --> lo270_p/n
 ```
@@ -41,7 +45,7 @@ The pins follow the pin list of the top cell (subcircuit `tobquad`).
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | iref | input current | 100 uA, sunk by a diode-connected NMOS (the testbenches supply it from vdd) |
-| en | CMOS input | 1 = on, 0 = every tail off in the core and the buffers (series switches, so the mirror gates stay biased) |
+| en | CMOS input | 1 = on, 0 = every tail off in the core and the buffers (series switches above the tails, so the mirror gates stay biased); one inverter's input load |
 | band | CMOS input | 0 = low range 5.15 to 5.35 GHz (bank on), 1 = high range 5.725 to 5.85 GHz |
 | vtune | analog input | 0.1 to 1.1 V into the varactor sources and drains only (DC, no current) |
 | lo0_p/n, lo90_p/n, lo180_p/n, lo270_p/n | CML outputs | at least 400 mVpp differential into 60 fF per side |
@@ -68,12 +72,11 @@ tank I. Offsets are untrimmed. Results are given at three corners:
 
 ## Results
 
-The figures below come from three sets of runs, all made on 2026-12-23, and
-each table names its set:
+The figures below come from three sets of runs, and each table names its set:
 
-- The record run is `signoff run signoff/tobquad.toml`. Its table is kept in
-  `runs/tobquad_signoff.md`.
-- The crossings are `make crossings`. Their output is kept in
+- The CI run is `.ci/run` in a fresh clone of ffccb5f on 2026-12-24, whose
+  `signoff run signoff/tobquad.toml` table is kept in `runs/tobquad_signoff.md`.
+- The crossings are `make crossings` on 2026-12-24. Their output is kept in
   `runs/crossings.md`.
 - The plot runs are the commands of `make plots`. Their figures are kept in
   `runs/tuning.md` and `runs/mismatch_samples.md`.
@@ -83,66 +86,81 @@ each table names its set:
 In every extracted run the core, the buffers and the bias cell are simulated
 from Magic's capacitance extraction of their layouts (one transistor instance
 a finger, pre_layout = 0) inside the schematic top, with the transformers as
-lumped models and estimated loads on the routes between the cells.
+lumped models and the estimated routes between the cells (inductance,
+resistance and capacitance on the S2 ends and tail taps, capacitance on the
+tank and gate routes).
 
-The record run simulates the specification's rows at tt, slow and fast. Each
+The CI run simulates the specification's rows at tt, slow and fast. Each
 figure in this table is the worst over those corners, taken from that run.
 
 | Figure | Specification | Result | Corner |
 |---|---|---|---|
-| I leads Q at the outputs, both ranges at mid tuning | 86 to 94 deg | 90.05 deg | fast |
-| low range, lowest frequency over vtune 0.1 to 1.1 V | at most 5.15 GHz | 5.047 GHz | fast |
-| low range, highest frequency | at least 5.35 GHz | 5.454 GHz | slow |
+| I leads Q at the outputs, both ranges at their band centres | 86 to 94 deg | 90.03 deg | fast |
+| low range, lowest frequency over vtune 0.1 to 1.1 V | at most 5.15 GHz | 5.046 GHz | fast |
+| low range, highest frequency | at least 5.35 GHz | 5.467 GHz | slow |
 | high range, lowest frequency | at most 5.725 GHz | 5.337 GHz | fast |
-| high range, highest frequency | at least 5.85 GHz | 5.961 GHz | slow |
-| quadrature error near 5.25 GHz, mean +/- 3 sigma of 30 samples | within +/-4 deg (stretch +/-2 deg) | -0.691 to +0.761 deg | tt |
-| en to 90 % of the final swing, both ranges | at most 10 ns | 3.44 ns | slow |
-| I leads Q once settled after en | 45 to 135 deg | 90.03 deg | tt |
-| least swing of the four buffers at 5.85 GHz, 60 fF per side | at least 400 mVpp | 739 mVpp | slow |
-| supply current, buffers and bias included | at most 20 mA | 13.37 mA | tt |
-| phase noise at 1 MHz from 5.25 GHz, Leeson estimate | at most -105 dBc/Hz (stretch -112) | -108.67 dBc/Hz | slow |
+| high range, highest frequency | at least 5.85 GHz | 5.983 GHz | slow |
+| quadrature error near 5.25 GHz, mean +/- 3 sigma of 30 samples | within +/-4 deg (stretch +/-2 deg) | -0.631 to +0.728 deg | tt |
+| en to 90 % of the en-high swing, tanks and outputs, both ranges | at most 10 ns | 7.34 ns | fast |
+| I leads Q once settled after en | 45 to 135 deg | 90.02 deg | fast |
+| least swing of the four buffers at 5.85 GHz, 60 fF per side | at least 400 mVpp | 703 mVpp | slow |
+| supply current, buffers and bias included | at most 20 mA | 13.66 mA | tt |
+| phase noise at 1 MHz from 5.25 GHz, estimate | at most -105 dBc/Hz (stretch -112) | -108.70 dBc/Hz | slow |
 
 Every row in the table is met, and the stretch row of phase noise is missed.
-The phase noise is an estimate from `.noise` device noise, the settled swing
-and the tank's loaded Q, because ngspice has no periodic noise analysis. The
-supply current is judged on the extracted cells here, where the specification
-asks for the schematic. The mismatch rows run at tt only.
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis. It sums Leeson's equation (device noise from `.noise`, the settled
+swing and the loaded Q of an open-loop copy tuned to the carrier, -108.93
+dBc/Hz) and the bias noise that reaches the tails at 1 MHz through the
+measured pushing (0.381 MHz/uA, 3.08 pA/rtHz, -121.62 dBc/Hz). The supply
+current is judged on the extracted cells here, where the specification asks
+for the schematic. The mismatch rows run at tt only.
 
 The same run holds the project's own rows:
 
 | Figure | Limit | Result | Corner |
 |---|---|---|---|
-| I leads Q after wrong-sense starts, a band change and an en restart | 86 to 94 deg | 90.02 to 90.05 deg | slow (worst) |
-| I leads Q at both ends of tuning in both ranges | 86 to 94 deg | 90.02 to 90.03 deg | fast (worst) |
-| I leads Q in every one of the 30 mismatch samples | 86 to 94 deg | 89.56 to 90.47 deg | tt |
-| largest core terminal-pair voltage over tuning | at most 1.6 V | 1.575 V | fast |
-| largest drain-source voltage of the pairs | at most 1.5 V | 0.731 V | slow |
-| core tail current, I and Q | 2.375 to 2.625 mA | 2.454 to 2.571 mA | slow to fast |
-| 0-degree buffer tail current | 1.90 to 2.10 mA | 1.934 to 2.080 mA | slow to fast |
+| I leads Q after wrong-sense starts, both band changes, an en restart and a wrong-sense enable | 86 to 94 deg | 90.02 to 90.03 deg | every corner |
+| I leads Q at both ends of tuning in both ranges | 86 to 94 deg | 90.02 deg | fast (worst) |
+| I leads Q in every one of the 30 mismatch samples | 86 to 94 deg | 89.60 to 90.39 deg | tt |
+| quad's frequency against its band centre | at most 20 MHz | 0.20 to 2.75 MHz | every corner |
+| largest core terminal-pair voltage, mid and ends of tuning | at most 1.6 V | 1.552 V | fast |
+| largest drain-source voltage of the pairs | at most 1.5 V | 0.727 V | slow |
+| core tail current, I and Q | 2.375 to 2.625 mA | 2.441 to 2.560 mA | slow to fast |
+| 0-degree buffer tail current | 1.90 to 2.10 mA | 1.925 to 2.086 mA | slow to fast |
+| envelopes from 20 ns after en, against the en-high run | at most 5 % | 0.66 % | fast |
+| frequency from 20 ns after en, against the en-high run | at most 0.1 % | 0.014 % | slow |
+| core and buffer tails 10 ns after en, against the en-high run | at most 2 % | 0.60 % | slow |
+| largest terminal-pair voltage and pair Vds from en on | 1.6 V and 1.5 V | 1.508 V and 0.739 V | fast, slow |
 
 The crossings run each block's shortest bench outside the three corners, with
 the drawn cells extracted. Tuning from 0.1 to 1.1 V there gives:
 
-| Crossing | Low range | High range | Mismatch, mean +/- 3 sigma of 5 samples |
+| Crossing | Low range | High range | Mismatch, 5 samples |
 |---|---|---|---|
-| ff, wcs, 1.14 V, -20 C | 4.842 to 5.426 GHz | 5.183 to 5.926 GHz | -0.470 to +0.547 deg |
-| ff, wcs, 1.14 V, 85 C | 4.858 to 5.434 GHz | 5.208 to 5.935 GHz | -0.477 to +0.546 deg |
-| ss, bcs, 1.26 V, -20 C | 5.094 to 5.716 GHz | 5.386 to 6.134 GHz | -0.339 to +0.486 deg |
-| ss, bcs, 1.26 V, 85 C | 5.109 to 5.710 GHz | 5.409 to 6.127 GHz | -0.425 to +0.468 deg |
+| ff, wcs, 1.14 V, -20 C | 4.845 to 5.438 GHz | 5.187 to 5.947 GHz | -0.221 to +0.204 deg, sigma 0.185 deg |
+| ff, wcs, 1.14 V, 85 C | 4.860 to 5.443 GHz | 5.211 to 5.950 GHz | -0.229 to +0.201 deg, sigma 0.205 deg |
+| ss, bcs, 1.26 V, -20 C | 5.094 to 5.730 GHz | 5.386 to 6.161 GHz | -0.165 to +0.185 deg, sigma 0.140 deg |
+| ss, bcs, 1.26 V, 85 C | 5.110 to 5.722 GHz | 5.411 to 6.149 GHz | -0.171 to +0.184 deg, sigma 0.145 deg |
 
 - Coverage holds at every crossing. The least margin is at the bottom of the
-  low range at ss, bcs, 85 C (5.109 GHz against 5.15 GHz, 0.8 %).
-- t90 is 4.63 ns at ss, wcs, 1.14 V, 85 C and 3.54 ns at ff, bcs, 1.14 V,
-  85 C.
-- Drive is 816 mVpp at ss, wcs, 1.14 V, 85 C, 796 mVpp at ss, bcs, 1.26 V,
-  85 C and 740 mVpp at ff, bcs, 1.14 V, 85 C.
-- I leads Q by 90.01 to 90.06 deg in every order run.
+  low range at ss, bcs, 85 C (5.110 GHz against 5.15 GHz, 0.8 %).
+- t90 is 9.54 ns at ff, bcs, 1.14 V, 85 C and 10.61 ns at ss, wcs, 1.14 V,
+  85 C, where the low range misses the start-up row at the bottom of tuning
+  (the outputs reach 90 % at 10.38 ns). The oscillator grows by about 0.9 per
+  ns there. The locked corners meet the row. The settling rows are met at
+  both crossings (envelopes within 0.45 %, frequency within 0.004 %, tails
+  within 0.82 %).
+- Drive is 800 mVpp at ss, wcs, 1.14 V, 85 C, 762 mVpp at ss, bcs, 1.26 V,
+  85 C and 720 mVpp at ff, bcs, 1.14 V, 85 C.
+- I leads Q by 90.01 to 90.03 deg in every order run.
 - The buffer's own output-pole row (12 GHz with 60 fF per side) is missed at
-  ss, wcs, 1.14 V, 85 C (9.21 GHz) and at ff, wcs, 1.14 V, 85 C (9.47 GHz).
+  ss, wcs, 1.14 V, 85 C (9.17 GHz) and at ff, wcs, 1.14 V, 85 C (9.43 GHz).
   Drive is met at the first of these, and the drive bench was not run at the
   second.
-- Every tail keeps at least 99 mV above Vdsat. The headroom benches run on
-  the schematic because they probe device operating points.
+- Every core tail keeps at least 98 mV above Vdsat and every buffer tail
+  82 mV. The headroom benches run on the schematic because they probe device
+  operating points.
 
 #### Tuning
 
@@ -178,28 +196,46 @@ bands shaded.
 
 #### Start-up
 
-The start-up bench raises en at 0.5 ns with vtune at 0.1 V in each range. The
-plot shows the differential tank envelope (the largest magnitude over a moving
-window of one period) against the time from the en edge, for both tanks at tt
-and slow (`signoff sim signoff/tobquad.toml startup`, a step of `make plots`,
-run on 2026-12-23). t90 is the bench's own figure, the later of the two tanks
-to reach 90 % of the mean envelope over the last 3 ns.
+In each range, with vtune at 0.1 V, the start-up bench first runs 25 ns with
+en high from the start, which gives the steady swing of the tanks and the four
+outputs, their frequency and the tail currents. It then runs 30 ns with en
+rising at 0.5 ns. t90 runs from en's 50 % point to the first half cycle at
+90 % of the steady swing, read for the later tank and for the latest output.
+From 20 ns after en the envelopes (1 ns blocks) and the frequency are compared
+with the en-high run, and the core and buffer tails over five cycles from
+10 ns after en with its mean. The figures are those of the CI run.
 
-| Corner | t90, low range | t90, high range | Specification |
-|---|---|---|---|
-| tt | 3.44 ns | 2.84 ns | at most 10 ns |
-| slow | 3.44 ns | 2.83 ns | at most 10 ns |
+| Corner | Range | t90, tanks | t90, outputs | Envelope at 20 ns | Frequency at 20 ns | Tails at 10 ns |
+|---|---|---|---|---|---|---|
+| tt | low | 7.09 ns | 6.90 ns | 0.11 % | 0.0007 % | 0.22 % |
+| tt | high | 5.12 ns | 4.95 ns | 0.09 % | 0.0010 % | 0.27 % |
+| slow | low | 7.16 ns | 6.97 ns | 0.64 % | 0.014 % | 0.60 % |
+| slow | high | 5.23 ns | 5.06 ns | 0.62 % | 0.014 % | 0.60 % |
+| fast | low | 7.34 ns | 7.10 ns | 0.66 % | 0.006 % | 0.50 % |
+| fast | high | 5.87 ns | 5.60 ns | 0.61 % | 0.005 % | 0.51 % |
+| Limit | | 10 ns | 10 ns | 5 % | 0.1 % | 2 % |
 
-The figures equal those of the record run. The envelope overshoots its final
-value by about 10 % and then falls slowly to the end of the 25 ns record.
-Because it rises monotonically to its peak, a lower final value would only
-move t90 earlier.
+The envelopes rise once and stay at the steady swing, with no overshoot and
+no slow drift, and the frequency after 20 ns is the en-high run's within
+0.015 %. This holds because the tails' gate lines are not kicked when en
+rises: the tail units sit at Vds = 0 under their open switches while en is
+low, and when they saturate their channel charge would pull nb_core and nb_buf
+down through the bias filter. MOS-capacitor dummies of the tails' own fingers,
+driven from the inverted enable, give that charge back at the same edge
+(`doc/notes/enable-kick.md`, `doc/notes/buffer-enable-starved.md`). The
+largest terminal-pair voltage from en on is 1.508 V (fast), within the 1.6 V
+row. With en low the circuit draws 0.603 mA from the supply at tt, in both ranges
+(the bench's idd_off_ma, `signoff sim signoff/tobquad.toml startup --corner
+tt`, run on 2026-12-24, a run outside CI). That is the 100 uA reference and
+the bias cell's mirrors and filters, which stay biased so that the tails come
+back at their steady current.
 
-![Start-up envelope](plots/startup.png)
+![Start-up envelopes of the tanks and the outputs](plots/startup.png)
 
 Generated by `tools/plots.py` (`make plots`) from the start-up runs at tt and
-slow, extracted. Tank I is solid, tank Q dotted (the two lie on each other),
-and each dot marks t90.
+slow, extracted. The upper panels hold the two tanks, the lower ones the four
+outputs. Each dotted horizontal line is the steady swing of the en-high run,
+and each dot marks t90 of the latest trace.
 
 #### Quadrature error
 
@@ -302,7 +338,7 @@ The sizes are the bounding boxes of the top cells in the GDS files that
 |---|---|---|
 | tobquad_core | 220.40 x 98.45 um | 1 |
 | tobquad_buf | 41.39 x 32.41 um | 4 |
-| tobquad_bias | 71.06 x 41.36 um | 1 |
+| tobquad_bias | 116.46 x 68.06 um | 1 |
 
 ![tobquad_core layout](plots/tobquad_core_layout.png)
 
