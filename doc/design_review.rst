@@ -272,8 +272,9 @@ on the extracted cells.
      - quad ran the tt vtunes at every corner, off-band at slow and fast.
      - minor
      - quad searches each band's centre (5.25 and 5.7875 GHz) by secant
-       steps from the tt vtunes and prints its distance from the centre,
-       which the project row quad_centre holds to 20 MHz.
+       steps from the centre's vtune at the locked corner of the same supply
+       and prints its distance from the centre, which the project row
+       quad_centre holds to 20 MHz.
      - quad bench, every corner (signoff); test_meas.py
    * - DR22
      - The order bench's fifth case inherited the second's quarter period,
@@ -283,5 +284,7 @@ on the extracted cells.
      - Each case starts from the same parameters; the restart holds en low
        for 6 ns and seeds the wrong sense 10:1 in the gap (the lead reads
        about -93 deg as the tails return); a sixth case changes band 1 to 0,
-       whose bank takes about 15 ns to come in.
-     - order bench, six cases, every corner (signoff)
+       whose bank takes about 15 ns to come in. The starts and the changes
+       run as two benches so that their runs share the machine.
+     - order and order_change benches, three cases each, every corner
+       (signoff)

@@ -167,26 +167,26 @@ the drawn cells extracted. Tuning from 0.1 to 1.1 V there gives:
 We swept vtune from 0.1 to 1.1 V in 0.1 V steps in both ranges at tt, slow
 and fast, one 25 ns transient a point at a 2 ps step, and took the frequency
 of tank I over its last 20 cycles (the sweep deck of `make plots`, run on
-2026-12-23). K_VCO is given as the slope of a straight-line fit over the whole
+2026-12-24). K_VCO is given as the slope of a straight-line fit over the whole
 range and as the largest slope between neighbouring points.
 
 | Corner | Range | f at 0.1 V | f at 1.1 V | K_VCO, fit | K_VCO, largest |
 |---|---|---|---|---|---|
-| tt | low (band = 0) | 4.972 GHz | 5.573 GHz | 647 MHz/V | 1447 MHz/V |
-| tt | high (band = 1) | 5.295 GHz | 6.038 GHz | 788 MHz/V | 1677 MHz/V |
-| slow | low | 4.900 GHz | 5.454 GHz | 685 MHz/V | 1511 MHz/V |
-| slow | high | 5.253 GHz | 5.961 GHz | 862 MHz/V | 1755 MHz/V |
-| fast | low | 5.047 GHz | 5.606 GHz | 512 MHz/V | 1500 MHz/V |
-| fast | high | 5.337 GHz | 5.993 GHz | 604 MHz/V | 1696 MHz/V |
+| tt | low (band = 0) | 4.974 GHz | 5.585 GHz | 658 MHz/V | 1501 MHz/V |
+| tt | high (band = 1) | 5.298 GHz | 6.060 GHz | 810 MHz/V | 1763 MHz/V |
+| slow | low | 4.904 GHz | 5.467 GHz | 698 MHz/V | 1555 MHz/V |
+| slow | high | 5.258 GHz | 5.983 GHz | 888 MHz/V | 1838 MHz/V |
+| fast | low | 5.046 GHz | 5.616 GHz | 517 MHz/V | 1550 MHz/V |
+| fast | high | 5.337 GHz | 6.010 GHz | 614 MHz/V | 1790 MHz/V |
 
-The end points agree with the tune bench of the record run. The curve is flat
-at low vtune and steepest where the varactors leave inversion, which follows
-the supply and the threshold: between 0.6 and 0.7 V at slow, 0.7 and 0.8 V at
-tt, and 0.9 and 1.0 V at fast. Both bands fall on the steep part, between 0.67
-and 1.00 V of vtune over the three corners, so the gain a loop sees in band is
+The end points agree with the tune bench of the CI run. The curve is flat at
+low vtune and steepest where the varactors leave inversion, which follows the
+supply and the threshold: between 0.6 and 0.7 V at slow, 0.8 and 0.9 V at tt,
+and 0.9 and 1.0 V at fast. Both bands fall on the steep part, between 0.67 and
+1.00 V of vtune over the three corners, so the gain a loop sees in band is
 close to the largest figure rather than the fit. The vtune of each band edge
 is listed in `runs/tuning.md`. At slow the low range flattens above 1.0 V
-(5.453 to 5.454 GHz), 104 MHz above the top of the band.
+(5.466 to 5.467 GHz), 117 MHz above the top of the band.
 
 ![Frequency against vtune](plots/tuning.png)
 
@@ -264,12 +264,12 @@ specification's limit and stretch limit, the dotted lines mean +/- 3 sigma.
 
 The only schematic result here is the tuning sweep at tt
 (`signoff sim benches/plots.toml sweep --corner tt --schematic`, a step of
-`make plots`, run on 2026-12-23), drawn dashed in the tuning plot.
+`make plots`, run on 2026-12-24), drawn dashed in the tuning plot.
 
 | Corner | Range | f at 0.1 V | f at 1.1 V | K_VCO, fit | K_VCO, largest |
 |---|---|---|---|---|---|
-| tt | low (band = 0) | 5.233 GHz | 6.006 GHz | 824 MHz/V | 1811 MHz/V |
-| tt | high (band = 1) | 5.728 GHz | 6.800 GHz | 1114 MHz/V | 2338 MHz/V |
+| tt | low (band = 0) | 5.237 GHz | 6.026 GHz | 843 MHz/V | 1934 MHz/V |
+| tt | high (band = 1) | 5.734 GHz | 6.848 GHz | 1162 MHz/V | 2611 MHz/V |
 
 The schematic tunes 5 to 13 % above the extracted cells and reaches neither
 band's lower edge at tt. Its estimated wire loads cover only the routes
