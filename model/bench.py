@@ -12,8 +12,8 @@ from meas.errors import MeasError
 from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
-NOT_PARAMETERS = ("current_rms_pct", "id_op_ma", "charge_rms_ff", "drain_worst_ff", "ctank",
-                  "bank_loss")
+NOT_PARAMETERS = ("current_rms_pct", "current_all_rms_pct", "id_op_ma", "charge_rms_ff",
+                  "drain_worst_ff", "ctank", "bank_loss")
 
 
 def environment():
@@ -44,14 +44,14 @@ def fit_model(folder, env):
     params["ctail"] = fit.check("ctail", sims.tail_capacitance(folder, env, vs), 10e-15, 1e-12)
     curves, rs = sims.pair_dc(folder, env, vs)
     params["rs"] = fit.check("rs", rs, 1, 50)
-    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair, params["itail"]))
+    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair))
 
     # CHARGES
     on = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 0)
     off = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 1)
     off_reference = sims.operating_matrix(folder, env, vs, sims.REFERENCE_HZ, 1)
     params.update(fit.fit_cross(off[0]))
-    params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vdd - vs))
+    params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vs, vdd))
     params.update(fit.fit_source(off[0], params, vdd - vs, vdd - vs))
     params.update(fit.fit_bank(on, off, off_reference, sims.AC_HZ))
     drain, tune = sims.drain_sweep(folder, env, vs)
@@ -60,6 +60,17 @@ def fit_model(folder, env):
     params.update(fit.fit_loss(drain, off_reference, params, vdd))
     params["ctank"] = fit.tank_capacitance(on[0])
     return params
+
+
+def law_figures(params, device, vdd):
+    """The law's fit over the swing, and its gm, gds and gmb against the held device's."""
+    law = fit.law_small_signal(params, vdd, vdd, params["vtail0"])
+    figures = [("fit_current_rms_pct", params["current_rms_pct"]),
+               ("fit_current_all_rms_pct", params["current_all_rms_pct"])]
+    for name in ("gm", "gds", "gmb"):
+        figures += [(f"op_{name}_ms", 1e3 * device[name]), (f"law_{name}_ms", 1e3 * law[name]),
+                    (f"law_{name}_err_pct", 100 * (law[name] / device[name] - 1))]
+    return figures
 
 
 def card(params):
@@ -71,13 +82,13 @@ def card(params):
 def main():
     try:
         env = environment()
-        folder = env["folder"]
+        folder, vdd = env["folder"], env["vdd"]
         params = fit_model(folder, env)
         model_card = card(params)
         Path(folder, "tobquad_core_fit.spice").write_text(model_card + "\n")
         transistor_top = (sims.ROOT / "cells" / "tobquad.spice").read_text()
         model_top = sims.model_top(model_card)
-        figures = []
+        figures = law_figures(params, sims.pair_small_signal(folder, env, params["vtail0"]), vdd)
 
         # BLOCK CHECK
         vs = params["vtail0"]
@@ -108,8 +119,7 @@ def main():
                         (f"f_model_{tag}_ghz", f_model / 1e9), (f"err_{tag}_pct", error),
                         (f"swing_ratio_{tag}", swing_model / swing_transistors)]
         figures.append(("freq_err_pct", max(errors)))
-        figures += [("fit_current_rms_pct", params["current_rms_pct"]),
-                    ("fit_itail_ma", 1e3 * params["itail"]),
+        figures += [("fit_itail_ma", 1e3 * params["itail"]),
                     ("fit_charge_rms_ff", params["charge_rms_ff"]),
                     ("fit_drain_worst_ff", params["drain_worst_ff"])]
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

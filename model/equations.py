@@ -18,43 +18,57 @@ def smooth_abs(x, width=1e-3):
     return np.sqrt(x * x + width * width)
 
 
+def inversion_levels(vg, vd, vs, p):
+    """Inversion level at the source end (uf) and at the drain end (ur), in volts.
+
+    Both follow the pinch-off voltage (vg - vt0 + dibl) / n, so the law is odd in
+    vds and the body effect comes with n; vsm is the width of the weak-inversion
+    corner. The barrier lowering sigma flattens out over vdibl. Velocity saturation
+    keeps each end at least ksat of the other's level, which pinches the channel
+    at vds = (1 - ksat) uf instead of uf.
+    """
+    vds = smooth_abs(vd - vs)
+    dibl = p["sigma"] * p["vdibl"] * np.log1p(vds / p["vdibl"])
+    pinch = (vg - p["vt0"] + dibl) / p["n"]
+    source = p["vsm"] * softplus((pinch - vs) / p["vsm"])
+    drain = p["vsm"] * softplus((pinch - vd) / p["vsm"])
+    uf = np.sqrt(source * source + (p["ksat"] * drain) ** 2)
+    ur = np.sqrt(drain * drain + (p["ksat"] * source) ** 2)
+    return uf, ur
+
+
 def pair_current(vg, vd, vs, p):
     """Drain current of one pair device, every voltage against the bulk (vss).
 
-    A charge-based law: the channel's inversion level at the source end (uf) and
-    at the drain end (ur) follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
-    so the current is odd in vds and the body effect comes with n; sigma is the
-    drain-induced barrier lowering. theta softens it with the mean inversion level,
-    ecl with the channel's own voltage drop (velocity saturation), and lambda adds
-    channel-length modulation.
+    theta softens it with the mean inversion level, ecl with the channel's own
+    voltage drop (velocity saturation), and lambda adds channel-length modulation.
     """
-    pinch = (vg - p["vt0"] + p["sigma"] * smooth_abs(vd - vs)) / p["n"]
-    uf = p["vsm"] * softplus((pinch - vs) / p["vsm"])
-    ur = p["vsm"] * softplus((pinch - vd) / p["vsm"])
+    uf, ur = inversion_levels(vg, vd, vs, p)
     channel = uf - ur
     return (0.5 * p["beta"] * p["n"] * channel * (uf + ur)
             / (1 + p["theta"] * 0.5 * (uf + ur) + p["ecl"] * smooth_abs(channel))
             * (1 + p["lambda"] * smooth_abs(vd - vs)))
 
 
-def channel_charge(vgs, vds, vthq, nvtq, kdsat):
-    """Gate and drain charge per farad of cch."""
-    vgst = nvtq * softplus((vgs - vthq) / nvtq)
-    vsat = kdsat * vgst + 1e-3
-    vpos = 0.5 * (vds + np.sqrt(vds * vds + 1e-4))
-    vdse = 0.5 * (vpos + vsat - np.sqrt((vpos - vsat) ** 2 + 1e-4))
-    alpha = 1 - vdse / vsat
-    qi = -vgst * 2 / 3 * (1 + alpha + alpha ** 2) / (1 + alpha)
-    qd = -vgst * (4 + 8 * alpha + 12 * alpha ** 2 + 6 * alpha ** 3) / (15 * (1 + alpha) ** 2)
-    return -qi, qd
+def pair_charges(vg, vd, vs, p):
+    """Gate, drain and source charge of one pair device per farad of cch.
+
+    Ward-Dutton partition of a channel whose charge runs linearly from uf at the
+    source to ur at the drain, the same levels as the current: the drain takes half
+    the channel at vds = 0 and 0.4 of it in saturation.
+    """
+    uf, ur = inversion_levels(vg, vd, vs, p)
+    total = uf + ur + 1e-12
+    qi = -2 / 3 * (uf * uf + uf * ur + ur * ur) / total
+    qd = -(4 * uf ** 3 + 8 * uf * uf * ur + 12 * uf * ur * ur + 6 * ur ** 3) / (15 * total * total)
+    qs = qi - qd
+    return -(qd + qs), qd, qs
 
 
-def channel_jacobian(vgs, vds, vthq, nvtq, kdsat, step=1e-4):
-    """d(qg, qd, qs)/d(vd, vg, vs) per farad of cch, source charge -(qg + qd)."""
+def charge_jacobian(vg, vd, vs, p, step=1e-4):
+    """d(qg, qd, qs)/d(vd, vg, vs) per farad of cch, every terminal against the bulk."""
     def charges(vg_delta, vd_delta, vs_delta):
-        qg, qd = channel_charge(vgs + vg_delta - vs_delta, vds + vd_delta - vs_delta,
-                                vthq, nvtq, kdsat)
-        return np.array([qg, qd, -(qg + qd)])
+        return np.array(pair_charges(vg + vg_delta, vd + vd_delta, vs + vs_delta, p))
 
     columns = {}
     for name, delta in (("d", (0, 1, 0)), ("g", (1, 0, 0)), ("s", (0, 0, 1))):

@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 
 from meas.errors import MeasError
-from model.equations import (U_STEPS, VD_STEPS, channel_jacobian, drain_basis, pair_current,
+from model.equations import (U_STEPS, VD_STEPS, charge_jacobian, drain_basis, pair_current,
                              varactor_basis, varactor_coefficients)
 
 # Index of each node in the operating-point matrices
@@ -48,39 +48,82 @@ def fit_tail(levels, tail, vs):
 
 # PAIR CURRENT
 
-CURRENT_NAMES = ("vt0", "n", "vsm", "sigma", "theta", "ecl", "lambda")
+CURRENT_NAMES = ("vt0", "n", "vsm", "sigma", "vdibl", "ksat", "theta", "ecl", "lambda")
 # Levenberg-Marquardt from each start, the best kept
-CURRENT_STARTS = [(vt0, n, vsm, 0.05, 0.5, 0.5, 0.2) for vt0 in (0.3, 0.45)
-                  for n in (1.1, 1.3, 1.6) for vsm in (0.04, 0.08)]
+CURRENT_STARTS = [(vt0, n, vsm, sigma, 0.4, 0.5, 0.5, ecl, 0.2) for vt0 in (0.3, 0.45)
+                  for n in (1.1, 1.3, 1.6) for vsm in (0.04, 0.08) for sigma in (0.05, 0.15)
+                  for ecl in (0.5, 3)]
 CURRENT_BOUNDS = {"vt0": (0.0, 1.0), "n": (1.0, 2.5), "vsm": (0.01, 0.3), "sigma": (0, 0.5),
-                  "theta": (0, 20), "ecl": (0, 20), "lambda": (0, 6)}
-# The gates swing 0.63 of the drains in antiphase, the drains' peak is held within
-# 0.4 V of vdd by the device rows, and the sources ride about 0.1 V on top: each
-# device moves along vds - vds0 = -(vgs - vgs0) / 0.63 within vgs0 +/- 0.3 V, and
-# within 0.2 V of that line. The tail holds the pair's sum, so no device carries
-# more than twice the tail's current.
-GATE_RATIO = 0.63
-VGS_WINDOW = 0.3
-LINE_WINDOW = 0.2
-CURRENT_WINDOW = 2.0
+                  "vdibl": (0.01, 5), "ksat": (0, 0.95), "theta": (0, 20), "ecl": (0, 20),
+                  "lambda": (0, 6)}
+
+# SWING
+# Each point is weighted by the time an oscillating device spends near it, set
+# from the circuit before any comparison. Transistor transients at band 1, vtune
+# 0.35 and 0.85 V (tt) put the gate at 0.68 of the drain in antiphase and the
+# source at 0.30 of it, 80 degrees ahead (the other tank through S2); the drain
+# swings 0.2 V at the least and its peak stays within 0.4 V of vdd at the most.
+# The floor keeps every point of every sweep in the fit.
+GATE_RATIO = 0.68
+SOURCE_RATIO = 0.3
+SOURCE_PHASE = np.radians(80)
+DRAIN_AMPLITUDES = (0.2, 0.25, 0.3, 0.35, 0.4)
+SWING_SPREAD = 0.04
+SWING_FLOOR = 0.05
+SOURCE_STEP_WEIGHT = 0.25
 
 
-def current_points(curves, vs, vdd, levels, pair, itail):
-    """The pair's sweep points as (vg, vd, vs, current), voltages against vss.
+def swing_density(vgs, vds, vgs0, vds0):
+    """Time the oscillation spends near each (vgs, vds), 1 at its most."""
+    phase = np.linspace(0, 2 * np.pi, 72, endpoint=False)
+    density = np.zeros(np.broadcast(vgs, vds).shape)
+    for amplitude in DRAIN_AMPLITUDES:
+        drain = amplitude * np.cos(phase)
+        source = SOURCE_RATIO * amplitude * np.cos(phase + SOURCE_PHASE)
+        path_vgs = vgs0 - GATE_RATIO * drain - source
+        path_vds = vds0 + drain - source
+        density = density + np.sum(np.exp(
+            -((np.asarray(vgs)[..., None] - path_vgs) ** 2
+              + (np.asarray(vds)[..., None] - path_vds) ** 2) / (2 * SWING_SPREAD ** 2)), axis=-1)
+    reference = np.max(density)
+    return density / reference if reference > 0 else density
 
-    The drain sweeps hold the source at vs; the source-level sweep holds gate
-    and drain at vdd and gives the sum of both devices. Only the points inside
-    the swing's window are kept.
+
+def spacing(levels):
+    """Width of the band that each of the sorted levels stands for."""
+    levels = np.asarray(levels, dtype=float)
+    edges = np.concatenate([[levels[0]], 0.5 * (levels[1:] + levels[:-1]), [levels[-1]]])
+    return np.diff(edges)
+
+
+def current_points(curves, vs, vdd, levels, pair):
+    """The pair's sweep points as (vg, vd, vs, current, swing, weight), voltages against vss.
+
+    The drain sweeps hold the source at vs; the source-level sweep holds gate and
+    drain at vdd and gives the sum of both devices. Every point is kept: each
+    drain-sweep point stands for its band of gate levels, and the source-level
+    sweep counts as a quarter of one fine gate level near the operating point.
     """
     vgs0 = vdd - vs
-    points = [(vs + vgs, vs + v, vs, i) for vgs, (vds, current) in curves.items()
-              if abs(vgs - vgs0) <= VGS_WINDOW + 1e-9 for v, i in zip(vds, current)]
-    points += [(vdd, vdd, level, total / 2) for level, total in zip(levels, pair)
-               if abs(vdd - level - vgs0) <= VGS_WINDOW + 1e-9]
-    points = [(vg, vd, vsource, current) for vg, vd, vsource, current in points
-              if current <= CURRENT_WINDOW * itail
-              and abs(vd - vsource - vgs0 + (vg - vsource - vgs0) / GATE_RATIO) <= LINE_WINDOW]
-    return (np.array(column) for column in zip(*points))
+    gates = sorted(curves)
+    widths = dict(zip(gates, spacing(gates)))
+    vg, vd, vsource, current, band = [], [], [], [], []
+    for vgs in gates:
+        vds, drain_current = curves[vgs]
+        vg += [vs + vgs] * len(vds)
+        vd += list(vs + vds)
+        vsource += [vs] * len(vds)
+        current += list(drain_current)
+        band += [widths[vgs]] * len(vds)
+    vg += [vdd] * len(levels)
+    vd += [vdd] * len(levels)
+    vsource += list(levels)
+    current += list(np.asarray(pair) / 2)
+    band += [SOURCE_STEP_WEIGHT * 0.025] * len(levels)
+    vg, vd, vsource, current, band = (np.array(column, dtype=float)
+                                      for column in (vg, vd, vsource, current, band))
+    swing = swing_density(vg - vsource, vd - vsource, vgs0, vgs0)
+    return vg, vd, vsource, current, swing, (swing + SWING_FLOOR) * band
 
 
 def least_squares(residual, values, valid, steps=300):
@@ -109,25 +152,28 @@ def least_squares(residual, values, valid, steps=300):
     return values
 
 
-def fit_current(curves, vs, vdd, levels, pair, itail):
-    """The pair law over the sweeps' points in the swing's window, in absolute error.
+def fit_current(curves, vs, vdd, levels, pair):
+    """The pair law over every sweep point, weighted by the swing's dwell.
 
-    Every point counts alike, in units of the device's current at the operating
-    point, over the window that the swing covers, deep triode with the gate high
-    included. beta is solved for at each step.
+    Errors are in units of the device's current at the operating point (gate and
+    drain at vdd). beta is solved for at each step.
     """
-    vg, vd, vsource, current = current_points(curves, vs, vdd, levels, pair, itail)
+    vg, vd, vsource, current, swing, weight = current_points(curves, vs, vdd, levels, pair)
     scale = float(np.interp(vdd - vs, *zip(*sorted(
         (g, np.interp(vdd - vs, *curves[g])) for g in curves))))
+    root = np.sqrt(weight)
 
     def law(values):
         shape = pair_current(vg, vd, vsource, dict(zip(CURRENT_NAMES, values), beta=1.0))
-        beta = np.sum(shape * current) / np.sum(shape ** 2)
+        beta = np.sum(weight * shape * current) / np.sum(weight * shape ** 2)
         return shape, beta
 
-    def residual(values):
+    def error(values):
         shape, beta = law(values)
         return (beta * shape - current) / scale
+
+    def residual(values):
+        return root * error(values)
 
     def valid(values):
         return all(low <= value <= high for value, (low, high)
@@ -137,93 +183,103 @@ def fit_current(curves, vs, vdd, levels, pair, itail):
     values = min(fits, key=lambda fitted: np.sum(residual(fitted) ** 2))
     params = dict(zip(CURRENT_NAMES, (float(value) for value in values)))
     params["beta"] = float(law(values)[1])
-    params["current_rms_pct"] = 100 * float(np.sqrt(np.mean(residual(values) ** 2)))
+    final = error(values)
+    params["current_rms_pct"] = 100 * float(np.sqrt(np.sum(swing * final ** 2) / np.sum(swing)))
+    params["current_all_rms_pct"] = 100 * float(np.sqrt(np.mean(final ** 2)))
     for name in CURRENT_NAMES:
         check(name, params[name], *CURRENT_BOUNDS[name])
     params["id_op_ma"] = 1e3 * float(pair_current(vdd, vdd, vs, params))
     return params
 
 
+def law_small_signal(params, vg, vd, vs, step=1e-4):
+    """gm, gds and gmb of the pair law, gmb from the four derivatives' zero sum."""
+    def slope(dg, dd, ds):
+        return float(pair_current(vg + dg, vd + dd, vs + ds, params)
+                     - pair_current(vg - dg, vd - dd, vs - ds, params)) / (2 * step)
+
+    gm, gds, gs = slope(step, 0, 0), slope(0, step, 0), slope(0, 0, step)
+    return {"gm": gm, "gds": gds, "gmb": -(gm + gds + gs)}
+
+
 # PAIR CHARGE
 
-def fit_charge(grid, cross, vgs0):
+def fit_charge(grid, params, vs, vdd):
     """Intrinsic charge, overlaps and gate wiring from the grid's terminal derivatives.
 
     grid rows: vgs, vds, then for each reading (d, g, s) its capacitance and
-    conductance, one row a driven terminal (d, g, s). The drain's own derivative
-    also holds the varactors, which depend on vd alone, so it enters as its change
-    from the operating vgs at each vds; the source's holds the MIM, a constant.
+    conductance, one row a driven terminal (d, g, s). The channel's charges come
+    from the current law's own inversion levels, so only cch, the overlaps and the
+    wiring are left, and they enter linearly. The drain's own derivative also
+    holds the varactors, which depend on vd alone, so it enters as its change from
+    the operating vgs at each vds; the source's holds the MIM, a constant. Each
+    point is weighted by the swing's dwell near it, with the same floor as the law.
     """
     vgs = grid[:, 0, 0]
     vds = grid[:, 0, 1]
+    vgs0 = vdd - vs
     # measured[drive][reading]
     measured = {drive: {reading: grid[:, k, 2 + 2 * j] for j, reading in enumerate("dgs")}
                 for k, drive in enumerate("dgs")}
     pairs = [("d", "g", "gdo"), ("g", "d", "gdo"), ("d", "s", "dso"), ("s", "d", "dso"),
              ("g", "s", "gso"), ("s", "g", "gso")]
     row_of = {"g": 0, "d": 1, "s": 2}
-    gate_rest = cross["cdg_x"] + cross["cgs_x"] + cross["cgg_x"]
+    gate_rest = params["cdg_x"] + params["cgs_x"] + params["cgg_x"]
     reference = np.array([np.flatnonzero((vds == v) & (np.abs(vgs - vgs0) == np.min(
         np.abs(vgs[vds == v] - vgs0))))[0] for v in vds])
-    # The oscillation spends its time within about 0.2 V of the operating point
-    near = np.exp(-((vgs - vgs0) / 0.25) ** 2 - ((vds - vgs0) / 0.35) ** 2) + 0.2
-    weight = np.tile(near, 9)
-    best = None
+    weight = np.tile(np.sqrt(swing_density(vgs, vds, vgs0, vgs0) + SWING_FLOOR), 9)
     vgd = vgs - vds
-    vgd_reference = vgd[reference]
-    for vthq, nvtq, kdsat in itertools.product(np.arange(0.1, 0.7, 0.01),
-                                               (0.03, 0.05, 0.08, 0.11, 0.15),
-                                               np.arange(0.1, 1.51, 0.05)):
-        jacobian = channel_jacobian(vgs, vds, vthq, nvtq, kdsat)
-        rows, targets = [], []
-        # unknowns: cch, cgdo, cds, cgso, cg0, the source node's constant, and the
-        # overlaps' slopes against their own voltage, kgdo and kgso
-        for drive, reading, overlap in pairs:
-            column = np.zeros((len(vgs), 8))
-            column[:, 0] = jacobian[drive][row_of[reading]]
-            column[:, {"gdo": 1, "dso": 2, "gso": 3}[overlap]] = -1
-            if overlap == "gdo":
-                column[:, 6] = -vgd
-            if overlap == "gso":
-                column[:, 7] = -vgs
-            rows.append(column)
-            targets.append(measured[drive][reading])
+    jacobian = charge_jacobian(vs + vgs, vs + vds, np.full_like(vgs, vs), params)
+
+    # unknowns: cch, cgdo, cds, cgso, cg0, the source node's constant, and the
+    # overlaps' slopes against their own voltage, kgdo and kgso
+    rows, targets = [], []
+    for drive, reading, overlap in pairs:
         column = np.zeros((len(vgs), 8))
-        column[:, 0] = jacobian["g"][0]
-        column[:, [1, 3, 4]] = 1
-        column[:, 6] = vgd
-        column[:, 7] = vgs
+        column[:, 0] = jacobian[drive][row_of[reading]]
+        column[:, {"gdo": 1, "dso": 2, "gso": 3}[overlap]] = -1
+        if overlap == "gdo":
+            column[:, 6] = -vgd
+        if overlap == "gso":
+            column[:, 7] = -vgs
         rows.append(column)
-        targets.append(measured["g"]["g"] - gate_rest)
-        column = np.zeros((len(vgs), 8))
-        column[:, 0] = jacobian["d"][1] - jacobian["d"][1][reference]
-        column[:, 6] = vgd - vgd_reference
-        rows.append(column)
-        targets.append(measured["d"]["d"] - measured["d"]["d"][reference])
-        column = np.zeros((len(vgs), 8))
-        column[:, 0] = jacobian["s"][2]
-        column[:, [2, 3, 5]] = 1
-        column[:, 7] = vgs
-        rows.append(column)
-        targets.append(measured["s"]["s"])
-        a = np.vstack(rows) * weight[:, None]
-        b = np.concatenate(targets) * weight
-        solution, *_ = np.linalg.lstsq(a, b, rcond=None)
-        error = np.sum((a @ solution - b) ** 2)
-        if best is None or error < best[0]:
-            residual = (a @ solution - b) / weight
-            best = (error, vthq, nvtq, kdsat, solution, np.sqrt(np.mean(residual ** 2)))
-    _, vthq, nvtq, kdsat, solution, rms = best
+        targets.append(measured[drive][reading])
+    column = np.zeros((len(vgs), 8))
+    column[:, 0] = jacobian["g"][0]
+    column[:, [1, 3, 4]] = 1
+    column[:, 6] = vgd
+    column[:, 7] = vgs
+    rows.append(column)
+    targets.append(measured["g"]["g"] - gate_rest)
+    column = np.zeros((len(vgs), 8))
+    column[:, 0] = jacobian["d"][1] - jacobian["d"][1][reference]
+    column[:, 6] = vgd - vgd[reference]
+    rows.append(column)
+    targets.append(measured["d"]["d"] - measured["d"]["d"][reference])
+    column = np.zeros((len(vgs), 8))
+    column[:, 0] = jacobian["s"][2]
+    column[:, [2, 3, 5]] = 1
+    column[:, 7] = vgs
+    rows.append(column)
+    targets.append(measured["s"]["s"])
+    a = np.vstack(rows)
+    b = np.concatenate(targets)
+    solution, *_ = np.linalg.lstsq(a * weight[:, None], b * weight, rcond=None)
+    residual = a @ solution - b
     cch, cgdo, cds, cgso, cg0, _, kgdo, kgso = solution
-    return {"cch": check("cch", cch, 0, 2e-12), "vthq": vthq, "nvtq": nvtq, "kdsat": kdsat,
+    return {"cch": check("cch", cch, 0, 5e-12),
             "cgdo": check("cgdo", cgdo, 0, 1e-12), "cds": max(float(cds), 0.0),
             "cgso": check("cgso", cgso, 0, 1e-12), "cgb": 0.0, "cg0": max(float(cg0), 0.0),
-            "kgdo": float(kgdo), "kgso": float(kgso), "charge_rms_ff": rms * 1e15}
+            "kgdo": float(kgdo), "kgso": float(kgso),
+            "charge_rms_ff": float(np.sqrt(np.sum(weight ** 2 * residual ** 2)
+                                           / np.sum(weight ** 2))) * 1e15}
 
 
 def intrinsic(params, vgs, vds, drive, reading):
-    jacobian = channel_jacobian(np.atleast_1d(vgs), np.atleast_1d(vds), params["vthq"],
-                                params["nvtq"], params["kdsat"])
+    """The channel's share of a terminal derivative, its source at vtail0."""
+    vgs, vds = np.atleast_1d(vgs), np.atleast_1d(vds)
+    vs = np.full(np.broadcast(vgs, vds).shape, params["vtail0"])
+    jacobian = charge_jacobian(vs + vgs, vs + vds, vs, params)
     return params["cch"] * jacobian[drive][{"g": 0, "d": 1, "s": 2}[reading]]
 
 

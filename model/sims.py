@@ -121,11 +121,21 @@ def tail_sweep(folder, env, vs):
     return table["v-sweep"], table["tail"]
 
 
+# Finer gate levels about the operating point, where the gates swing
+PAIR_FINE = np.round(np.arange(-0.35, 0.351, 0.025), 3)
+SMALL_SIGNAL_HZ = 1e6
+
+
 def pair_dc(folder, env, vs):
     """Drain current of pair I's p device over vgs and vds, its source held; rs from a step."""
     vdd = env["vdd"]
     vgs0 = round(vdd - vs, 4)
-    levels = sorted(set(VGS_GRID.tolist() + [0.0, 1.0, vgs0 - 0.01, vgs0, vgs0 + 0.01]))
+    levels = [0.0, 1.0] + VGS_GRID.tolist()
+    for offset in PAIR_FINE:
+        level = round(vgs0 + offset, 4)
+        if 0 <= level <= 1 and min(abs(level - other) for other in levels) > 0.004:
+            levels.append(level)
+    levels = sorted(levels)
     body = []
     for vgs in levels:
         body.append(f"alter vgip dc {vs + vgs:.4f}")
@@ -145,6 +155,19 @@ def pair_dc(folder, env, vs):
                             "v-sweep", 10)
         curves[vgs] = (table["v-sweep"] - vs, table["id"])
     return curves, rs
+
+
+def pair_small_signal(folder, env, vs):
+    """gm, gds and the source's own dId/dvs of pair I's p device at the operating point."""
+    body = []
+    for k, drive in enumerate(("vgip", "vdip", "vxip")):
+        body += ac_point(drive, ("vdip",), f"small {k}", SMALL_SIGNAL_HZ)
+    log = run(folder, "pair_small_signal", "\n".join(["held core: pair small signal",
+                                                     fixture(env, vs), control("\n".join(body))]))
+    rows = tagged(log, "small", 3)
+    gm, gds, gs = rows[:, 2]
+    # the four terminal derivatives sum to zero, which gives the bulk's
+    return {"gm": gm, "gds": gds, "gmb": -(gm + gds + gs)}
 
 
 def ac_point(drive, readings, tag, hz):
@@ -224,15 +247,19 @@ def drain_sweep(folder, env, vs):
 
 
 # BLOCK CHECK
-# The core alone, transistors or model, with its drains and gates driven by
-# sinusoids about their levels, its S2 ends and tail taps held and vtune fed as
-# at the pin, so that the fundamental current of a drain gives the node's
-# large-signal conductance and capacitance. The points lie away from the model
-# row's six.
+# The core alone, transistors or model, with tank I's drains, gates and S2 ends
+# driven by sinusoids about their levels, its tail taps and tank Q held, and vtune
+# fed as at the pin, so that the fundamental current of a drain gives the node's
+# large-signal conductance and capacitance. Transistor transients at band 1,
+# vtune 0.35 and 0.85 V (tt) put the gates at 0.68 of the drains in antiphase and
+# the S2 ends at 0.30 of them, 80 degrees ahead, driven by tank Q through S2. The
+# points lie away from the model row's six.
 
-CHECK_POINTS = ((1, 0.35, 0.5), (1, 0.85, 0.7), (0, 0.85, 0.6))  # band, vtune, drain pp
+CHECK_POINTS = ((1, 0.35, 0.45), (1, 0.85, 0.47), (0, 0.85, 0.43))  # band, vtune, drain pp
 CHECK_HZ = 5.5e9
-CHECK_GATE_RATIO = 0.63          # the gate winding's open-circuit ratio
+CHECK_GATE_RATIO = 0.68
+CHECK_SOURCE_RATIO = 0.30
+CHECK_SOURCE_PHASE = 80          # degrees ahead of the drain
 CHECK_PERIODS = 8
 
 
@@ -240,6 +267,7 @@ def check_deck(env, vs, core, band, vtune, swing):
     vdd = env["vdd"]
     drain = swing / 2
     gate = CHECK_GATE_RATIO * drain
+    source = CHECK_SOURCE_RATIO * drain
     lines = [f".include {env['header']}", f".include {env['netlist']}", f"Vdd vdd 0 {vdd}",
              "Iref vdd iref 100u",
              "Xb iref 0 vdd en_bias nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
@@ -250,12 +278,12 @@ def check_deck(env, vs, core, band, vtune, swing):
              f"Vdip di_p 0 sin({vdd} {drain} {CHECK_HZ})",
              f"Vdin di_n 0 sin({vdd} {-drain} {CHECK_HZ})",
              f"Vgip gi_p 0 sin({vdd} {-gate} {CHECK_HZ})",
-             f"Vgin gi_n 0 sin({vdd} {gate} {CHECK_HZ})"]
-    for tank, (dp, dn, gp, gn, sp, sn, tail, _, _) in TANKS.items():
-        if tank == "q":
-            lines += [f"Vdqp {dp} 0 {vdd}", f"Vdqn {dn} 0 {vdd}", f"Vgqp {gp} 0 {vdd}",
-                      f"Vgqn {gn} 0 {vdd}"]
-        lines += [f"Vs{tank}p {sp} 0 {vs}", f"Vs{tank}n {sn} 0 {vs}", f"Vt{tank} {tail} 0 {vs}"]
+             f"Vgin gi_n 0 sin({vdd} {gate} {CHECK_HZ})",
+             f"Vsip si_p 0 sin({vs} {source:.6g} {CHECK_HZ} 0 0 {CHECK_SOURCE_PHASE})",
+             f"Vsin si_n 0 sin({vs} {-source:.6g} {CHECK_HZ} 0 0 {CHECK_SOURCE_PHASE})",
+             f"Vti ti 0 {vs}",
+             f"Vdqp dq_p 0 {vdd}", f"Vdqn dq_n 0 {vdd}", f"Vgqp gq_p 0 {vdd}",
+             f"Vgqn gq_n 0 {vdd}", f"Vsqp sq_p 0 {vs}", f"Vsqn sq_n 0 {vs}", f"Vtq tq 0 {vs}"]
     period = 1 / CHECK_HZ
     lines.append(control(f"tran 0.5p {CHECK_PERIODS * period:.6g} 0 0.5p\n"
                          "let idrain = -i(vdip)\nlet vdrain = v(di_p)\n"

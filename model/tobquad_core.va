@@ -65,26 +65,27 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     // Each device on its own: the S2 winding and the MIM keep the two sources
     // apart, so neither device's current follows the other's gate. A charge-based
     // law in the terminal voltages against the bulk: the inversion levels at the
-    // source and drain ends follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
-    // so the current is odd in vds and carries the body effect and the barrier
-    // lowering; theta and ecl soften it for mobility and velocity saturation.
+    // source and drain ends follow the pinch-off voltage (vg - vt0 + dibl) / n,
+    // so the current is odd in vds and carries the body effect; the barrier
+    // lowering sigma flattens out over vdibl, velocity saturation keeps each end at
+    // least ksat of the other's level, and theta and ecl soften the current for
+    // mobility and velocity saturation.
     parameter real beta = 0.03 from (0:inf);         // A/V^2
     parameter real vt0 = 0.45;
     parameter real n = 1.3 from [1:inf);
     parameter real vsm = 0.08 from (0:inf);          // width of the weak-inversion corner
     parameter real sigma = 0 from [0:inf);           // drain-induced barrier lowering
+    parameter real vdibl = 0.4 from (0:inf);
+    parameter real ksat = 0 from [0:1);
     parameter real theta = 0 from [0:inf);           // 1/V
     parameter real ecl = 0 from [0:inf);             // 1/V
     parameter real lambda = 0 from [0:inf);
 
     // PAIR CHARGE
-    // Ward-Dutton partition of a channel charge cch*vgst, with the pinch-off set at
-    // kdsat*vgst by velocity saturation; the overlaps have a slope against their
-    // own voltage, and the rest is linear.
+    // Ward-Dutton partition of the channel between the same inversion levels as
+    // the current; the overlaps have a slope against their own voltage, and the
+    // rest is linear.
     parameter real cch = 300e-15 from [0:inf);
-    parameter real vthq = 0.35;
-    parameter real nvtq = 0.04 from (0:inf);
-    parameter real kdsat = 0.5 from (0:2];
     parameter real cgdo = 80e-15 from [0:inf);
     parameter real cgso = 80e-15 from [0:inf);
     parameter real kgdo = 0;                         // F/V, overlap against vgd
@@ -157,15 +158,31 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
+    // Inversion level at the source end (select 0) or the drain end (select 1)
+    analog function real inversion_level;
+        input select, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat;
+        integer select;
+        real vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat;
+        real vds, dibl, pinch, source, drain;
+        begin
+            vds = sqrt((vd - vs) * (vd - vs) + 1e-6);
+            dibl = sigma * vdibl * ln(1 + vds / vdibl);
+            pinch = (vg - vt0 + dibl) / n;
+            source = vsm * softplus((pinch - vs) / vsm);
+            drain = vsm * softplus((pinch - vd) / vsm);
+            inversion_level = (select == 0) ? sqrt(source * source + (ksat * drain) * (ksat * drain))
+                : sqrt(drain * drain + (ksat * source) * (ksat * source));
+        end
+    endfunction
+
     // Drain current of one device of a pair, voltages against the bulk
     analog function real pair_current;
-        input vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
-        real vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
-        real pinch, uf, ur, channel;
+        input vg, vd, vs, beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda;
+        real vg, vd, vs, beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda;
+        real uf, ur, channel;
         begin
-            pinch = (vg - vt0 + sigma * sqrt((vd - vs) * (vd - vs) + 1e-6)) / n;
-            uf = vsm * softplus((pinch - vs) / vsm);
-            ur = vsm * softplus((pinch - vd) / vsm);
+            uf = inversion_level(0, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
+            ur = inversion_level(1, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
             channel = uf - ur;
             pair_current = 0.5 * beta * n * channel * (uf + ur)
                 / (1 + theta * 0.5 * (uf + ur) + ecl * sqrt(channel * channel + 1e-6))
@@ -173,22 +190,22 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         end
     endfunction
 
-    // Intrinsic channel charge of one device: select 0 for the gate, 1 for the drain
-    analog function real channel_charge;
-        input select, vgs, vds, cch, vthq, nvtq, kdsat;
+    // Channel charge of one device, voltages against the bulk: select 0 for the
+    // gate, 1 for the drain, 2 for the source
+    analog function real pair_charge;
+        input select, vg, vd, vs, cch, vt0, n, vsm, sigma, vdibl, ksat;
         integer select;
-        real vgs, vds, cch, vthq, nvtq, kdsat;
-        real vgst, vsat, vpos, vdse, alpha, qi, qd;
+        real vg, vd, vs, cch, vt0, n, vsm, sigma, vdibl, ksat;
+        real uf, ur, total, qi, qd, qs;
         begin
-            vgst = nvtq * softplus((vgs - vthq) / nvtq);
-            vsat = kdsat * vgst + 1e-3;
-            vpos = 0.5 * (vds + sqrt(vds * vds + 1e-4));
-            vdse = 0.5 * (vpos + vsat - sqrt((vpos - vsat) * (vpos - vsat) + 1e-4));
-            alpha = 1 - vdse / vsat;
-            qi = -cch * vgst * 2 / 3 * (1 + alpha + alpha * alpha) / (1 + alpha);
-            qd = -cch * vgst * (4 + 8 * alpha + 12 * alpha * alpha + 6 * alpha * alpha * alpha)
-                / (15 * (1 + alpha) * (1 + alpha));
-            channel_charge = (select == 0) ? -qi : qd;
+            uf = inversion_level(0, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
+            ur = inversion_level(1, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
+            total = uf + ur + 1e-12;
+            qi = -2.0 / 3.0 * (uf * uf + uf * ur + ur * ur) / total;
+            qd = -(4 * uf * uf * uf + 8 * uf * uf * ur + 12 * uf * ur * ur + 6 * ur * ur * ur)
+                / (15 * total * total);
+            qs = qi - qd;
+            pair_charge = cch * ((select == 0) ? -(qd + qs) : ((select == 1) ? qd : qs));
         end
     endfunction
 
@@ -216,23 +233,31 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
         // PAIR I
         I(di_p, xi_p) <+ pair_current(V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
         I(di_n, xi_n) <+ pair_current(V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
-        I(gi_p, xi_p) <+ ddt(channel_charge(0, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
-        I(di_p, xi_p) <+ ddt(channel_charge(1, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
-        I(gi_n, xi_n) <+ ddt(channel_charge(0, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
-        I(di_n, xi_n) <+ ddt(channel_charge(1, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
+                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+        I(gi_p, xi_p) <+ ddt(pair_charge(0, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(di_p, xi_p) <+ ddt(pair_charge(1, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(gi_n, xi_n) <+ ddt(pair_charge(0, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(di_n, xi_n) <+ ddt(pair_charge(1, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
 
         // PAIR Q
         I(dq_p, xq_p) <+ pair_current(V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
         I(dq_n, xq_n) <+ pair_current(V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
-        I(gq_p, xq_p) <+ ddt(channel_charge(0, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
-        I(dq_p, xq_p) <+ ddt(channel_charge(1, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
-        I(gq_n, xq_n) <+ ddt(channel_charge(0, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
-        I(dq_n, xq_n) <+ ddt(channel_charge(1, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
+                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+        I(gq_p, xq_p) <+ ddt(pair_charge(0, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(dq_p, xq_p) <+ ddt(pair_charge(1, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(gq_n, xq_n) <+ ddt(pair_charge(0, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+        I(dq_n, xq_n) <+ ddt(pair_charge(1, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
+                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
 
         // OVERLAP, JUNCTIONS, GATE WIRING
         I(gi_p, di_p) <+ ddt(cgdo * V(gi_p, di_p) + 0.5 * kgdo * V(gi_p, di_p) * V(gi_p, di_p));
