@@ -3,6 +3,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,9 @@ from meas.errors import MeasError
 from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
+# The block check's and the six points' runs are independent: three at a time,
+# each ngspice on one thread
+JOBS = 3
 NOT_PARAMETERS = ("current_rms_pct", "current_all_rms_pct", "id_op_ma", "charge_rms_ff",
                   "drain_worst_ff", "ctank", "bank_loss")
 
@@ -90,12 +94,28 @@ def main():
         model_top = sims.model_top(model_card)
         figures = law_figures(params, sims.pair_small_signal(folder, env, params["vtail0"]), vdd)
 
-        # BLOCK CHECK
+        # RUNS
         vs = params["vtail0"]
-        transistors = sims.block_check(folder, env, vs, "check_transistors", sims.CORE_LINE)
-        model = sims.block_check(folder, env, vs, "check_model", sims.model_core_line(model_card))
+        cores = {"check_transistors": sims.CORE_LINE,
+                 "check_model": sims.model_core_line(model_card)}
+        tops = {"transistors": transistor_top, "model": model_top}
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            checks = {(name, point): pool.submit(sims.check_point, folder, env, vs, name, core,
+                                                 point)
+                      for name, core in cores.items() for point in sims.CHECK_POINTS}
+            transients = {(name, band, vtune): pool.submit(
+                              sims.transient, folder, env,
+                              f"{name}_b{band}_{int(round(vtune * 10)):02d}", top, band, vtune)
+                          for band, vtune in POINTS for name, top in tops.items()}
+            checks = {key: job.result() for key, job in checks.items()}
+            transients = {key: job.result() for key, job in transients.items()}
+
+        # BLOCK CHECK
         c_errors, g_errors = [], []
-        for (band, vtune, _), (g_t, c_t), (g_m, c_m) in zip(sims.CHECK_POINTS, transistors, model):
+        for point in sims.CHECK_POINTS:
+            band, vtune, _ = point
+            (g_t, c_t), (g_m, c_m) = (checks["check_transistors", point],
+                                      checks["check_model", point])
             tag = f"b{band}_{int(round(vtune * 100)):03d}"
             c_errors.append(100 * (c_m / c_t - 1))
             g_errors.append(100 * (g_m - g_t) / abs(g_t))
@@ -109,10 +129,8 @@ def main():
         errors = []
         for band, vtune in POINTS:
             tag = f"b{band}_{int(round(vtune * 10)):02d}"
-            f_transistors, swing_transistors = sims.transient(folder, env, f"transistors_{tag}",
-                                                              transistor_top, band, vtune)
-            f_model, swing_model = sims.transient(folder, env, f"model_{tag}", model_top,
-                                                  band, vtune)
+            f_transistors, swing_transistors = transients["transistors", band, vtune]
+            f_model, swing_model = transients["model", band, vtune]
             error = 100 * (f_model / f_transistors - 1)
             errors.append(abs(error))
             figures += [(f"f_transistors_{tag}_ghz", f_transistors / 1e9),

@@ -300,20 +300,22 @@ def fundamental(t, v, hz, periods):
     return 2 * np.mean(values * np.exp(-2j * np.pi * hz * grid))
 
 
+def check_point(folder, env, vs, name, core, point):
+    """Large-signal G and C of drain di_p at one check point."""
+    band, vtune, swing = point
+    tag = f"{name}_b{band}_{int(round(vtune * 100)):03d}"
+    deck = check_deck(env, vs, core, band, vtune, swing).replace("check.txt", f"{tag}.txt")
+    run(folder, tag, f"block check: {name}, band {band}, vtune {vtune}\n" + deck)
+    table = read_wrdata(Path(folder) / f"{tag}.txt", "time", 200)
+    current = fundamental(table["time"], table["idrain"], CHECK_HZ, CHECK_PERIODS - 2)
+    voltage = fundamental(table["time"], table["vdrain"], CHECK_HZ, CHECK_PERIODS - 2)
+    admittance = current / voltage
+    return admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)
+
+
 def block_check(folder, env, vs, name, core):
     """Large-signal G and C of drain di_p at each check point."""
-    results = []
-    for band, vtune, swing in CHECK_POINTS:
-        tag = f"{name}_b{band}_{int(round(vtune * 100)):03d}"
-        run(folder, tag, f"block check: {name}, band {band}, vtune {vtune}\n"
-            + check_deck(env, vs, core, band, vtune, swing))
-        table = read_wrdata(Path(folder) / "check.txt", "time", 200)
-        (Path(folder) / "check.txt").rename(Path(folder) / f"{tag}.txt")
-        current = fundamental(table["time"], table["idrain"], CHECK_HZ, CHECK_PERIODS - 2)
-        voltage = fundamental(table["time"], table["vdrain"], CHECK_HZ, CHECK_PERIODS - 2)
-        admittance = current / voltage
-        results.append((admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)))
-    return results
+    return [check_point(folder, env, vs, name, core, point) for point in CHECK_POINTS]
 
 
 CORE_LINE = ("Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"
