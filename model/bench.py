@@ -12,18 +12,24 @@ from meas.errors import MeasError
 from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
+# temp is the run's, which the model reads as $temperature
 NOT_PARAMETERS = ("current_rms_pct", "current_all_rms_pct", "id_op_ma", "charge_rms_ff",
-                  "drain_worst_ff", "ctank", "bank_loss")
+                  "drain_worst_ff", "ctank", "bank_loss", "temp")
 
 
 def environment():
     env = {}
     for key, name in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
-                      ("folder", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD")):
+                      ("folder", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"),
+                      ("temp", "SIGNOFF_TEMP")):
         if not os.environ.get(name):
             raise MeasError(f"{name} is not set")
         env[key] = os.environ[name]
-    env["vdd"] = float(env["vdd"])
+    for key in ("vdd", "temp"):
+        try:
+            env[key] = float(env[key])
+        except ValueError:
+            raise MeasError(f"{key} = {env[key]!r} is not a number") from None
     for key in ("header", "netlist", "folder"):
         if not Path(env[key]).exists():
             raise MeasError(f"{env[key]} does not exist")
@@ -44,7 +50,7 @@ def fit_model(folder, env):
     params["ctail"] = fit.check("ctail", sims.tail_capacitance(folder, env, vs), 10e-15, 1e-12)
     curves, rs = sims.pair_dc(folder, env, vs)
     params["rs"] = fit.check("rs", rs, 1, 50)
-    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair))
+    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair, env["temp"]))
 
     # CHARGES
     on = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 0)

@@ -6,6 +6,11 @@ U_STEPS = 12
 VD_STEPS = 8
 
 
+# Boltzmann's constant over the electron charge, as constants.vams gives them
+K_OVER_Q = 1.3806503e-23 / 1.602176462e-19
+NEWTON_STEPS = 5
+
+
 def softplus(x):
     return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
 
@@ -18,51 +23,78 @@ def smooth_abs(x, width=1e-3):
     return np.sqrt(x * x + width * width)
 
 
-def inversion_levels(vg, vd, vs, p):
-    """Inversion level at the source end (uf) and at the drain end (ur), in volts.
+def thermal_voltage(p):
+    return K_OVER_Q * (p["temp"] + 273.15)
 
-    Both follow the pinch-off voltage (vg - vt0 + dibl) / n, so the law is odd in
-    vds and the body effect comes with n; vsm is the width of the weak-inversion
-    corner. The barrier lowering sigma flattens out over vdibl. Velocity saturation
-    keeps each end at least ksat of the other's level, which pinches the channel
-    at vds = (1 - ksat) uf instead of uf.
+
+def inversion_charge(x):
+    """q with 2 q + ln q = x, by Newton steps on ln q.
+
+    The start is ln(1 + exp(x / 2)), and x itself below -30, where that start
+    underflows. A fixed count of steps keeps q smooth in x: five take every x of
+    a sweep or a transient to rounding.
     """
+    x = np.asarray(x, dtype=float)
+    y = np.where(x < -30, x, np.log(softplus(np.maximum(x, -30) / 2)))
+    for _ in range(NEWTON_STEPS):
+        q = np.exp(y)
+        y = y - (2 * q + y - x) / (2 * q + 1)
+    return np.exp(y)
+
+
+def inversion_charges(vg, vd, vs, p):
+    """Normalised inversion charge at the source end (qf) and the drain end (qr).
+
+    EKV's v_p - v_x = U_T (2 q + ln q) at each end, with the gate moving the
+    pinch-off voltage by 1/n and the channel's own potential entering with nb/n,
+    so that n is the gate's slope and nb - 1 the body effect's share of gm. The
+    barrier lowering sigma flattens out over vdibl.
+    """
+    ut = thermal_voltage(p)
     vds = smooth_abs(vd - vs)
     dibl = p["sigma"] * p["vdibl"] * np.log1p(vds / p["vdibl"])
-    pinch = (vg - p["vt0"] + dibl) / p["n"]
-    source = p["vsm"] * softplus((pinch - vs) / p["vsm"])
-    drain = p["vsm"] * softplus((pinch - vd) / p["vsm"])
-    uf = np.sqrt(source * source + (p["ksat"] * drain) ** 2)
-    ur = np.sqrt(drain * drain + (p["ksat"] * source) ** 2)
-    return uf, ur
+    gate = vg - p["vt0"] + dibl
+    qf = inversion_charge((gate - p["nb"] * vs) / (p["n"] * ut))
+    qr = inversion_charge((gate - p["nb"] * vd) / (p["n"] * ut))
+    return qf, qr
 
 
 def pair_current(vg, vd, vs, p):
     """Drain current of one pair device, every voltage against the bulk (vss).
 
-    theta softens it with the mean inversion level, ecl with the channel's own
-    voltage drop (velocity saturation), and lambda adds channel-length modulation.
+    I_spec [(qf^2 + qf) - (qr^2 + qr)], odd in vds. Velocity saturation keeps each
+    end at least ksat of the other's charge, so the channel pinches before qr
+    reaches zero; theta softens the current with the mean inversion charge, ecl
+    with the channel's own drop, and lambda adds channel-length modulation.
     """
-    uf, ur = inversion_levels(vg, vd, vs, p)
-    channel = uf - ur
-    return (0.5 * p["beta"] * p["n"] * channel * (uf + ur)
-            / (1 + p["theta"] * 0.5 * (uf + ur) + p["ecl"] * smooth_abs(channel))
+    ut = thermal_voltage(p)
+    qf, qr = inversion_charges(vg, vd, vs, p)
+    forward = np.sqrt(qf * qf + (p["ksat"] * qr) ** 2)
+    reverse = np.sqrt(qr * qr + (p["ksat"] * qf) ** 2)
+    spec = 2 * p["n"] * p["beta"] * ut * ut
+    return (spec * ((forward * forward + forward) - (reverse * reverse + reverse))
+            / (1 + p["theta"] * ut * (forward + reverse)
+               + p["ecl"] * smooth_abs(2 * ut * (forward - reverse)))
             * (1 + p["lambda"] * smooth_abs(vd - vs)))
 
 
 def pair_charges(vg, vd, vs, p):
     """Gate, drain and source charge of one pair device per farad of cch.
 
-    Ward-Dutton partition of a channel whose charge runs linearly from uf at the
-    source to ur at the drain, the same levels as the current: the drain takes half
-    the channel at vds = 0 and 0.4 of it in saturation.
+    EKV's Ward-Dutton partition of the channel between qf and qr, in units of
+    2 n U_T so that cch is the gate's capacitance in strong inversion: the drain
+    takes half the channel at vds = 0 and 0.4 of it in saturation.
     """
-    uf, ur = inversion_levels(vg, vd, vs, p)
-    total = uf + ur + 1e-12
-    qi = -2 / 3 * (uf * uf + uf * ur + ur * ur) / total
-    qd = -(4 * uf ** 3 + 8 * uf * uf * ur + 12 * uf * ur * ur + 6 * ur ** 3) / (15 * total * total)
+    ut = thermal_voltage(p)
+    qf, qr = inversion_charges(vg, vd, vs, p)
+    xf, xr = qf + 0.5, qr + 0.5
+    total = xf + xr
+    qi = 1 - 4 / 3 * (xf * xf + xf * xr + xr * xr) / total
+    qd = 0.5 - 4 / 15 * (3 * xr ** 3 + 6 * xr * xr * xf + 4 * xr * xf * xf + 2 * xf ** 3) / (
+        total * total)
     qs = qi - qd
-    return -(qd + qs), qd, qs
+    scale = 2 * p["n"] * ut
+    return -scale * (qd + qs), scale * qd, scale * qs
 
 
 def charge_jacobian(vg, vd, vs, p, step=1e-4):

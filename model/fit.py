@@ -48,12 +48,12 @@ def fit_tail(levels, tail, vs):
 
 # PAIR CURRENT
 
-CURRENT_NAMES = ("vt0", "n", "vsm", "sigma", "vdibl", "ksat", "theta", "ecl", "lambda")
+CURRENT_NAMES = ("vt0", "n", "nb", "sigma", "vdibl", "ksat", "theta", "ecl", "lambda")
 # Levenberg-Marquardt from each start, the best kept
-CURRENT_STARTS = [(vt0, n, vsm, sigma, 0.4, 0.5, 0.5, ecl, 0.2) for vt0 in (0.3, 0.45)
-                  for n in (1.1, 1.3, 1.6) for vsm in (0.04, 0.08) for sigma in (0.05, 0.15)
+CURRENT_STARTS = [(vt0, n, nb, sigma, 0.4, 0.5, 0.5, ecl, 0.2) for vt0 in (0.3, 0.45)
+                  for n in (1.1, 1.3, 1.6) for nb in (1.05, 1.3) for sigma in (0.05, 0.15)
                   for ecl in (0.5, 3)]
-CURRENT_BOUNDS = {"vt0": (0.0, 1.0), "n": (1.0, 2.5), "vsm": (0.01, 0.3), "sigma": (0, 0.5),
+CURRENT_BOUNDS = {"vt0": (0.0, 1.0), "n": (1.0, 2.5), "nb": (1.0, 2.5), "sigma": (0, 0.5),
                   "vdibl": (0.01, 5), "ksat": (0, 0.95), "theta": (0, 20), "ecl": (0, 20),
                   "lambda": (0, 6)}
 
@@ -152,11 +152,11 @@ def least_squares(residual, values, valid, steps=300):
     return values
 
 
-def fit_current(curves, vs, vdd, levels, pair):
+def fit_current(curves, vs, vdd, levels, pair, temp):
     """The pair law over every sweep point, weighted by the swing's dwell.
 
     Errors are in units of the device's current at the operating point (gate and
-    drain at vdd). beta is solved for at each step.
+    drain at vdd). beta is solved for at each step; temp is the run's, in C.
     """
     vg, vd, vsource, current, swing, weight = current_points(curves, vs, vdd, levels, pair)
     scale = float(np.interp(vdd - vs, *zip(*sorted(
@@ -164,7 +164,8 @@ def fit_current(curves, vs, vdd, levels, pair):
     root = np.sqrt(weight)
 
     def law(values):
-        shape = pair_current(vg, vd, vsource, dict(zip(CURRENT_NAMES, values), beta=1.0))
+        trial = dict(zip(CURRENT_NAMES, values), beta=1.0, temp=temp)
+        shape = pair_current(vg, vd, vsource, trial)
         beta = np.sum(weight * shape * current) / np.sum(weight * shape ** 2)
         return shape, beta
 
@@ -183,6 +184,7 @@ def fit_current(curves, vs, vdd, levels, pair):
     values = min(fits, key=lambda fitted: np.sum(residual(fitted) ** 2))
     params = dict(zip(CURRENT_NAMES, (float(value) for value in values)))
     params["beta"] = float(law(values)[1])
+    params["temp"] = float(temp)
     final = error(values)
     params["current_rms_pct"] = 100 * float(np.sqrt(np.sum(swing * final ** 2) / np.sum(swing)))
     params["current_all_rms_pct"] = 100 * float(np.sqrt(np.mean(final ** 2)))
@@ -209,7 +211,7 @@ def fit_charge(grid, params, vs, vdd):
 
     grid rows: vgs, vds, then for each reading (d, g, s) its capacitance and
     conductance, one row a driven terminal (d, g, s). The channel's charges come
-    from the current law's own inversion levels, so only cch, the overlaps and the
+    from the current law's own inversion charges, so only cch, the overlaps and the
     wiring are left, and they enter linearly. The drain's own derivative also
     holds the varactors, which depend on vd alone, so it enters as its change from
     the operating vgs at each vds; the source's holds the MIM, a constant. Each

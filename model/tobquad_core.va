@@ -63,17 +63,18 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
     // PAIR CURRENT
     // Each device on its own: the S2 winding and the MIM keep the two sources
-    // apart, so neither device's current follows the other's gate. A charge-based
-    // law in the terminal voltages against the bulk: the inversion levels at the
-    // source and drain ends follow the pinch-off voltage (vg - vt0 + dibl) / n,
-    // so the current is odd in vds and carries the body effect; the barrier
-    // lowering sigma flattens out over vdibl, velocity saturation keeps each end at
-    // least ksat of the other's level, and theta and ecl soften the current for
-    // mobility and velocity saturation.
+    // apart, so neither device's current follows the other's gate. EKV's
+    // charge-based law in the terminal voltages against the bulk: the normalised
+    // inversion charges at the source and drain ends follow
+    // (vg - vt0 + dibl - nb vx) / n = U_T (2 q + ln q), so the current is odd in
+    // vds, n is the gate's slope and nb - 1 the body effect's share of gm. The
+    // barrier lowering sigma flattens out over vdibl, velocity saturation keeps
+    // each end at least ksat of the other's charge, and theta and ecl soften the
+    // current for mobility and velocity saturation.
     parameter real beta = 0.03 from (0:inf);         // A/V^2
     parameter real vt0 = 0.45;
     parameter real n = 1.3 from [1:inf);
-    parameter real vsm = 0.08 from (0:inf);          // width of the weak-inversion corner
+    parameter real nb = 1.2 from [1:inf);            // body factor
     parameter real sigma = 0 from [0:inf);           // drain-induced barrier lowering
     parameter real vdibl = 0.4 from (0:inf);
     parameter real ksat = 0 from [0:1);
@@ -82,9 +83,9 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real lambda = 0 from [0:inf);
 
     // PAIR CHARGE
-    // Ward-Dutton partition of the channel between the same inversion levels as
-    // the current; the overlaps have a slope against their own voltage, and the
-    // rest is linear.
+    // Ward-Dutton partition of the channel between the same inversion charges as
+    // the current, cch the gate's in strong inversion; the overlaps have a slope
+    // against their own voltage, and the rest is linear.
     parameter real cch = 300e-15 from [0:inf);
     parameter real cgdo = 80e-15 from [0:inf);
     parameter real cgso = 80e-15 from [0:inf);
@@ -144,7 +145,7 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real gl00 = 0, gl01 = 0, gl02 = 0;     // band low (bank on)
     parameter real gl10 = 0, gl11 = 0, gl12 = 0;     // band high
 
-    real on_en, on_bank, cbank_across, gloss, tune;
+    real on_en, on_bank, cbank_across, gloss, tune, ut;
 
     analog function real softplus;
         input x;
@@ -158,34 +159,49 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
-    // Inversion level at the source end (select 0) or the drain end (select 1)
-    analog function real inversion_level;
-        input select, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat;
+    // q with 2 q + ln q = x, by a fixed count of Newton steps on ln q from
+    // ln(1 + exp(x / 2)); below x = -30 that start underflows and x itself is used
+    analog function real inversion_charge;
+        input x;
+        real x;
+        real y;
+        integer step;
+        begin
+            y = (x < -30) ? x : ln(softplus(x / 2));
+            for (step = 0; step < 5; step = step + 1)
+                y = y - (2 * exp(y) + y - x) / (2 * exp(y) + 1);
+            inversion_charge = exp(y);
+        end
+    endfunction
+
+    // Inversion charge at the source end (select 0) or the drain end (select 1)
+    analog function real end_charge;
+        input select, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl;
         integer select;
-        real vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat;
-        real vds, dibl, pinch, source, drain;
+        real vg, vd, vs, ut, vt0, n, nb, sigma, vdibl;
+        real vds, dibl, gate;
         begin
             vds = sqrt((vd - vs) * (vd - vs) + 1e-6);
             dibl = sigma * vdibl * ln(1 + vds / vdibl);
-            pinch = (vg - vt0 + dibl) / n;
-            source = vsm * softplus((pinch - vs) / vsm);
-            drain = vsm * softplus((pinch - vd) / vsm);
-            inversion_level = (select == 0) ? sqrt(source * source + (ksat * drain) * (ksat * drain))
-                : sqrt(drain * drain + (ksat * source) * (ksat * source));
+            gate = vg - vt0 + dibl;
+            end_charge = inversion_charge((gate - nb * ((select == 0) ? vs : vd)) / (n * ut));
         end
     endfunction
 
     // Drain current of one device of a pair, voltages against the bulk
     analog function real pair_current;
-        input vg, vd, vs, beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda;
-        real vg, vd, vs, beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda;
-        real uf, ur, channel;
+        input vg, vd, vs, ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda;
+        real vg, vd, vs, ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda;
+        real qf, qr, forward, reverse, spec;
         begin
-            uf = inversion_level(0, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
-            ur = inversion_level(1, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
-            channel = uf - ur;
-            pair_current = 0.5 * beta * n * channel * (uf + ur)
-                / (1 + theta * 0.5 * (uf + ur) + ecl * sqrt(channel * channel + 1e-6))
+            qf = end_charge(0, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl);
+            qr = end_charge(1, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl);
+            forward = sqrt(qf * qf + (ksat * qr) * (ksat * qr));
+            reverse = sqrt(qr * qr + (ksat * qf) * (ksat * qf));
+            spec = 2 * n * beta * ut * ut;
+            pair_current = spec * ((forward * forward + forward) - (reverse * reverse + reverse))
+                / (1 + theta * ut * (forward + reverse)
+                   + ecl * sqrt(4 * ut * ut * (forward - reverse) * (forward - reverse) + 1e-6))
                 * (1 + lambda * sqrt((vd - vs) * (vd - vs) + 1e-6));
         end
     endfunction
@@ -193,19 +209,20 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     // Channel charge of one device, voltages against the bulk: select 0 for the
     // gate, 1 for the drain, 2 for the source
     analog function real pair_charge;
-        input select, vg, vd, vs, cch, vt0, n, vsm, sigma, vdibl, ksat;
+        input select, vg, vd, vs, ut, cch, vt0, n, nb, sigma, vdibl;
         integer select;
-        real vg, vd, vs, cch, vt0, n, vsm, sigma, vdibl, ksat;
-        real uf, ur, total, qi, qd, qs;
+        real vg, vd, vs, ut, cch, vt0, n, nb, sigma, vdibl;
+        real xf, xr, total, qi, qd, qs;
         begin
-            uf = inversion_level(0, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
-            ur = inversion_level(1, vg, vd, vs, vt0, n, vsm, sigma, vdibl, ksat);
-            total = uf + ur + 1e-12;
-            qi = -2.0 / 3.0 * (uf * uf + uf * ur + ur * ur) / total;
-            qd = -(4 * uf * uf * uf + 8 * uf * uf * ur + 12 * uf * ur * ur + 6 * ur * ur * ur)
-                / (15 * total * total);
+            xf = end_charge(0, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl) + 0.5;
+            xr = end_charge(1, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl) + 0.5;
+            total = xf + xr;
+            qi = 1 - 4.0 / 3.0 * (xf * xf + xf * xr + xr * xr) / total;
+            qd = 0.5 - 4.0 / 15.0 * (3 * xr * xr * xr + 6 * xr * xr * xf + 4 * xr * xf * xf
+                                     + 2 * xf * xf * xf) / (total * total);
             qs = qi - qd;
-            pair_charge = cch * ((select == 0) ? -(qd + qs) : ((select == 1) ? qd : qs));
+            pair_charge = 2 * n * ut * cch * ((select == 0) ? -(qd + qs)
+                                              : ((select == 1) ? qd : qs));
         end
     endfunction
 
@@ -217,6 +234,7 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     endfunction
 
     analog begin
+        ut = `P_K * $temperature / `P_Q;
         on_en = 0.5 * (1 + tanh((V(en, vss) - ven) / 0.03));
         on_bank = 0.5 * (1 - tanh((V(band, vss) - vband) / 0.03));
         tune = V(vtune, vss);
@@ -233,31 +251,31 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
         // PAIR I
         I(di_p, xi_p) <+ pair_current(V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
-                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(di_n, xi_n) <+ pair_current(V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
-                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(gi_p, xi_p) <+ ddt(pair_charge(0, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(di_p, xi_p) <+ ddt(pair_charge(1, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(gi_n, xi_n) <+ ddt(pair_charge(0, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(di_n, xi_n) <+ ddt(pair_charge(1, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
 
         // PAIR Q
         I(dq_p, xq_p) <+ pair_current(V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
-                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(dq_n, xq_n) <+ pair_current(V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
-                                      beta, vt0, n, vsm, sigma, vdibl, ksat, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(gq_p, xq_p) <+ ddt(pair_charge(0, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(dq_p, xq_p) <+ ddt(pair_charge(1, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(gq_n, xq_n) <+ ddt(pair_charge(0, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
         I(dq_n, xq_n) <+ ddt(pair_charge(1, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
-                                       cch, vt0, n, vsm, sigma, vdibl, ksat));
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
 
         // OVERLAP, JUNCTIONS, GATE WIRING
         I(gi_p, di_p) <+ ddt(cgdo * V(gi_p, di_p) + 0.5 * kgdo * V(gi_p, di_p) * V(gi_p, di_p));
