@@ -13,7 +13,7 @@ from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
 NOT_PARAMETERS = ("current_rms_pct", "id_op_ma", "charge_rms_ff", "drain_worst_ff", "ctank",
-                  "bank_loss")
+                  "loss_rms_us")
 
 
 def environment():
@@ -49,15 +49,14 @@ def fit_model(folder, env):
     # CHARGES
     on = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 0)
     off = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 1)
-    off_reference = sims.operating_matrix(folder, env, vs, sims.REFERENCE_HZ, 1)
     params.update(fit.fit_cross(off[0]))
     params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vdd - vs))
     params.update(fit.fit_source(off[0], params, vdd - vs, vdd - vs))
-    params.update(fit.fit_bank(on, off, off_reference, sims.AC_HZ))
+    params.update(fit.fit_bank(on, off))
     drain, tune = sims.drain_sweep(folder, env, vs)
     params.update(fit.fit_drain(drain, params, vs, vdd))
     params.update(fit.fit_tune(tune, params, vdd))
-    params.update(fit.fit_loss(drain, off_reference, params, vdd))
+    params.update(fit.fit_loss(drain, params, vdd))
     params["ctank"] = fit.tank_capacitance(on[0])
     return params
 

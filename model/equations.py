@@ -100,3 +100,20 @@ def drain_capacitance(vd, vt, p):
     vd, vt = np.atleast_1d(vd), np.atleast_1d(vt)
     return (varactor_basis(vd, vt, p) @ varactor_coefficients(p)
             + drain_basis(vd, vt, p) @ drain_coefficients(p))
+
+
+def varactor_resistance(vt, p):
+    """Series resistance of one drain's varactors, against vtune."""
+    return np.maximum(p["rv0"] + p["rv1"] * vt + p["rv2"] * vt * vt, 1e-3)
+
+
+def loss_slopes(vd, vt, band, p):
+    """Conductance over omega squared of a drain node's series branches, to vss and
+    across the tank: each branch gives (omega C)^2 R while omega R C stays small."""
+    vd, vt, band = np.atleast_1d(vd), np.atleast_1d(vt), np.atleast_1d(band)
+    on = (band == 0).astype(float)
+    varactor = varactor_basis(vd, vt, p) @ varactor_coefficients(p)
+    ground = (varactor ** 2 * varactor_resistance(vt, p) + p["cd0"] ** 2 * p["rloss"]
+              + on * p["cbank_gnd"] ** 2 * p["rbank_gnd"])
+    across = on * p["cbank_on"] ** 2 * p["rbank_on"]
+    return ground, across

@@ -7,6 +7,7 @@ import numpy as np
 from meas.errors import MeasError
 from model.equations import (U_STEPS, VD_STEPS, channel_jacobian, drain_basis, pair_current,
                              varactor_basis, varactor_coefficients)
+from model.sims import LOSS_HZ, VTUNE_SWEEP
 
 # Index of each node in the operating-point matrices
 DP, DN, GP, GN, XP, XN = range(6)
@@ -246,65 +247,95 @@ def fit_source(low, params, vgs0, vds0):
     return {"cs0": check("cs0", cs0, 0, 1e-12)}
 
 
-def fit_bank(on, off, off_reference, hz):
-    """Bank from the operating point in each band, each as (C, G) at hz."""
-    on_c, on_g = on
-    off_c, off_g = off
+def fit_bank(on, off):
+    """Bank capacitances from the operating point in each band, each as (C, G)."""
+    on_c, _ = on
+    off_c, _ = off
     cx = -off_c[DP][DN]
     cbank_on = -on_c[DP][DN] - cx
     cbank_gnd = (on_c[DP][DP] - off_c[DP][DP]) - cbank_on
-    # series loss of the bank: Re Y = (omega C)^2 R across the drains
-    conductance = -(on_g[DP][DN] - off_g[DP][DN])
-    rbank_on = conductance / (2 * np.pi * hz * cbank_on) ** 2
     return {"cx": check("cx", cx, 0, 1e-12), "cbank_on": check("cbank_on", cbank_on, 0, 1e-12),
-            "cbank_gnd": max(float(cbank_gnd), 0.0),
-            "rbank_on": check("rbank_on", rbank_on, 0.1, 200), "bank_loss": float(conductance)}
+            "cbank_gnd": check("cbank_gnd", cbank_gnd, 1e-15, 1e-12)}
 
 
-def fit_loss(rows, reference, params, vdd):
-    """Tank loss against vtune in each band, from the drain sweep at vd = vdd.
+# the drains swing about 0.3 V each way about vdd
+SWING_WINDOW = 0.35
+# largest omega R C of a series branch for which G = (omega C)^2 R holds within 1 %
+LOSS_OMEGA_RC = 0.1
 
-    The drain's own conductance at the sweep's frequency, less the pair's output
-    conductance (the node's conductance at the reference frequency, which the
-    current law already holds) and, bank on, the bank's series loss, which the
-    model holds in rbank_on. A loss to ground on each node is half as much across
-    the tank. A quadratic in vtune for each band.
+
+def fit_loss(sweep, params, vdd):
+    """Series loss of the drain node against vtune and band, from the drain sweep's
+    conductance at the two loss frequencies.
+
+    Between the two frequencies each point's conductance splits into a part that
+    rises as the square of frequency and a flat part (the pair's output
+    conductance, which the current law holds). The first is read to vss on each
+    node (G_pp + G_pn) and across the tank (-G_pn), so that the tank sees
+    (G_pp - G_pn) / 2. Across the tank it is the bank's switch behind cbank_on.
+    To vss it is the varactors' series resistance, a quadratic in vtune, behind
+    their fitted capacitance, the bank's path to ground behind cbank_gnd, and the
+    rest of the node behind cd0. Every gate level counts alike.
     """
-    band, vt, vd, g_self = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 4]
-    result = {}
-    for level in (0, 1):
-        tunes, losses = [], []
-        for tune in np.unique(vt[band == level]):
-            pick = (band == level) & (vt == tune)
-            at_vdd = np.argmin(np.abs(vd[pick] - vdd))
-            loss = g_self[pick][at_vdd] - reference[1][DP][DP]
-            if level == 0:
-                loss -= params["bank_loss"]
-            tunes.append(tune)
-            losses.append(loss / 2)
-        coefficients = np.polyfit(tunes, losses, 2)[::-1]
-        for k, value in enumerate(coefficients):
-            result[f"gl{level}{k}"] = float(value)
+    omega = 2 * np.pi * np.array(LOSS_HZ)
+    spread = omega[1] ** 2 - omega[0] ** 2
+    ground = sweep.g_pp + sweep.g_pn
+    across = -sweep.g_pn
+    ground_slope = (ground[:, -1] - ground[:, 0]) / spread
+    across_slope = (across[:, -1] - across[:, 0]) / spread
+    on = (sweep.band == 0).astype(float)
+    window = np.abs(sweep.vd - vdd) <= SWING_WINDOW + 1e-9
+
+    # BANK SWITCH
+    switch = (np.mean(across_slope[window & (on == 1)])
+              - np.mean(across_slope[window & (on == 0)]))
+    rbank_on = switch / params["cbank_on"] ** 2
+
+    # TO VSS
+    c_varactor = varactor_basis(sweep.vd, sweep.vt, params) @ varactor_coefficients(params)
+    squared = c_varactor ** 2
+    basis = np.column_stack([squared, squared * sweep.vt, squared * sweep.vt ** 2,
+                             on, np.ones_like(on)])[window]
+    scale = np.max(np.abs(basis), axis=0)
+    solution, *_ = np.linalg.lstsq(basis / scale, ground_slope[window], rcond=None)
+    rv0, rv1, rv2, bank, rest = solution / scale
+    residual = basis @ (solution / scale) - ground_slope[window]
+    result = {"rbank_on": check("rbank_on", rbank_on, 0.1, 200),
+              "rv0": float(rv0), "rv1": float(rv1), "rv2": float(rv2),
+              "rbank_gnd": check("rbank_gnd", bank / params["cbank_gnd"] ** 2, 1e-3, 1e3),
+              "rloss": check("rloss", rest / params["cd0"] ** 2, 1e-3, 1e3),
+              "loss_rms_us": float(np.sqrt(np.mean(residual ** 2)) * np.mean(omega) ** 2 * 1e6)}
+    for tune in VTUNE_SWEEP:
+        check(f"varactor resistance at {tune} V", rv0 + rv1 * tune + rv2 * tune ** 2, 0, 100)
+    largest = max(params["cbank_on"] * result["rbank_on"], params["cd0"] * result["rloss"],
+                  params["cbank_gnd"] * result["rbank_gnd"],
+                  np.max(c_varactor) * max(rv0 + rv1 * tune + rv2 * tune ** 2
+                                                  for tune in VTUNE_SWEEP))
+    check("omega R C of the series loss", omega[1] * largest, 0, LOSS_OMEGA_RC)
     return result
 
 
 # DRAIN NODE
 
-def fit_drain(rows, params, vs, vdd):
+def fit_drain(sweep, params, vs, vdd):
     """Varactors and the rest of the drain node against vd and vtune, both bands.
 
     The varactors' channels return their charge through vtune, which the sweep
-    reads on its own, and the rest returns to vss.
+    reads on its own, and the rest returns to vss. The sweep runs at several
+    levels of the pair's gate, whose own charge is taken out at each, so that it
+    cannot settle in the varactor steps; every level counts alike.
     """
-    band, vt, vd, c_self, c_tune = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3], -rows[:, 7]
+    band, vt, vd = sweep.band, sweep.vt, sweep.vd
+    vg = vdd + sweep.gate
+    c_self, c_tune = sweep.c_pp.mean(axis=1), -sweep.c_tune.mean(axis=1)
     on = (band == 0).astype(float)
-    known = (intrinsic(params, vdd - vs, vd - vs, "d", "d") + params["cgdo"]
-             + params["kgdo"] * (vdd - vd) + params["cds"]
+    known = (intrinsic(params, vg - vs, vd - vs, "d", "d") + params["cgdo"]
+             + params["kgdo"] * (vg - vd) + params["cds"]
              + params["cx"] + on * (params["cbank_on"] + params["cbank_gnd"])
              + params["cdg_x"] + params["cds_x"])
     rest = c_self - c_tune - known
     # the swing is about 0.3 V each way: fit the whole sweep, that part first
-    weight = np.where(np.abs(vd - vdd) <= 0.35, 3.0, 1.0)
+    weight = np.where(np.abs(vd - vdd) <= SWING_WINDOW + 1e-9, 3.0, 1.0)
     shape = {"vd0": vdd, "ustep": -0.3, "dustep": 0.1, "vstep": vdd - 0.6, "dvstep": 0.15}
     best = None
     for kbody, wstep, wdrain in itertools.product(np.arange(0, 0.41, 0.02),

@@ -12,11 +12,14 @@ from meas.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_HZ = 5.3e9
-REFERENCE_HZ = 1e8
+# straddle both bands, so the loss is read against frequency
+LOSS_HZ = (4.9e9, 6.2e9)
 TANKS = {"i": ("di_p", "di_n", "gi_p", "gi_n", "si_p", "si_n", "ti", "xsi_p", "xsi_n"),
          "q": ("dq_p", "dq_n", "gq_p", "gq_n", "sq_p", "sq_n", "tq", "xsq_p", "xsq_n")}
 VTUNE_SWEEP = (0.1, 0.35, 0.6, 0.85, 1.1)
 DRAIN_SWEEP = np.round(np.arange(-0.6, 0.61, 0.05), 3)
+# the gates swing in antiphase with the drains
+GATE_LEVELS = (-0.2, 0.0, 0.2)
 VGS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
 VDS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
 TRANSIENT_NS = 16
@@ -199,28 +202,62 @@ def operating_matrix(folder, env, vs, hz, band):
 
 
 def drain_sweep(folder, env, vs):
-    """Self and cross capacitance of tank I's p drain over vd, vtune and band, and the
-    part of its charge that returns through vtune (the varactors' channels); and
-    vtune's own capacitance with the drains at vdd.
+    """Self and cross admittance of tank I's p drain over gate level, vd, vtune and band,
+    with the part of its charge that returns through vtune (the varactors' channels),
+    at the two loss frequencies; and vtune's own capacitance with the drains at vdd.
 
     Tank Q is drawn as tank I's mirror image, and its extracted nodes match
-    within a femtofarad at the operating point, so one tank is swept.
+    within a femtofarad at the operating point, so one tank is swept. The p gate
+    moves with the sweep's gate level, the n gate stays at vdd.
     """
     vdd = env["vdd"]
+    low, high = LOSS_HZ
+    readings = ("vdip", "vdin", "vtune")
     body = []
-    for band in (0, 1):
-        body.append(band_lines(band, vdd))
-        for vt in VTUNE_SWEEP:
-            body.append(f"alter vtune dc {vt}")
-            for dv in DRAIN_SWEEP:
-                body.append(f"alter vdip dc {vdd + dv:.4f}")
-                body += ac_point("vdip", ("vdip", "vdin", "vtune"),
-                                 f"drain {band} {vt} {vdd + dv:.4f}", AC_HZ)
-            body.append(f"alter vdip dc {vdd}")
-            body += ac_point("vtune", ("vtune",), f"tune {band} {vt}", AC_HZ)
+    for offset in GATE_LEVELS:
+        body.append(f"alter vgip dc {vdd + offset:.4f}")
+        for band in (0, 1):
+            body.append(band_lines(band, vdd))
+            for vt in VTUNE_SWEEP:
+                body.append(f"alter vtune dc {vt}")
+                for dv in DRAIN_SWEEP:
+                    body += [f"alter vdip dc {vdd + dv:.4f}", "alter @vdip[acmag]=1",
+                             f"ac lin 3 {low} {high}"]
+                    names = []
+                    # ngspice's lin 2 gives one point: three, the middle one a check
+                    for k, source in enumerate(readings):
+                        for j in range(3):
+                            body.append(f"let c{k}{j} = -imag(i({source})[{j}])"
+                                        f"/(2*pi*frequency[{j}])")
+                            body.append(f"let g{k}{j} = -real(i({source})[{j}])")
+                            names += [f"$&c{k}{j}", f"$&g{k}{j}"]
+                    body += [f"echo \"drain {offset} {band} {vt} {vdd + dv:.4f} "
+                             f"{' '.join(names)}\"", "alter @vdip[acmag]=0", "destroy all"]
+                body.append(f"alter vdip dc {vdd}")
+                if offset == 0:
+                    body += ac_point("vtune", ("vtune",), f"tune {band} {vt}", AC_HZ)
+    body.append(f"alter vgip dc {vdd}")
     log = run(folder, "drain", "\n".join(["held core: drain C-V", fixture(env, vs),
                                           control("\n".join(body))]))
-    return tagged(log, "drain", 9), tagged(log, "tune", 4)
+    rows = tagged(log, "drain", 4 + 6 * len(readings))
+    return DrainSweep(rows), tagged(log, "tune", 4)
+
+
+class DrainSweep:
+    """Columns of the drain sweep by name: gate offset, band, vtune, vd, then for each
+    reading (pp, pn, tune) its capacitance and conductance at the low loss frequency,
+    midway and at the high one."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.gate, self.band, self.vt, self.vd = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+        for k, reading in enumerate(("pp", "pn", "tune")):
+            base = 4 + 6 * k
+            setattr(self, f"c_{reading}", rows[:, [base, base + 2, base + 4]])
+            setattr(self, f"g_{reading}", rows[:, [base + 1, base + 3, base + 5]])
+
+    def pick(self, mask):
+        return DrainSweep(self.rows[mask])
 
 
 # BLOCK CHECK

@@ -21,9 +21,10 @@
     + a11 * step_charge(u, ustep + 11 * dustep, wstep) \
     )
 
-// Charge of the rest of a drain node, which returns to vss
+// Charge of the rest of a drain node, which returns to vss, less its constant
+// part cd0, which sits behind the node's series loss
 `define DRAIN_CHARGE(vd, u) ( \
-    cd0 * (vd) + 0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
+    0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
     + b0 * step_charge(u, ustep, wstep) \
     + b1 * step_charge(u, ustep + dustep, wstep) \
     + b2 * step_charge(u, ustep + 2 * dustep, wstep) \
@@ -52,6 +53,9 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     electrical di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, sq_p, sq_n;
     electrical ti, tq, nb_core, en, vtune, sw, swb, vss, band;
     electrical xi_p, xi_n, xq_p, xq_n, bi, bq;
+    electrical vi_p, vi_n, vq_p, vq_n;               // varactor gates, behind their series loss
+    electrical ri_p, ri_n, rq_p, rq_n;               // cd0 of each drain node, behind rloss
+    electrical hi_p, hi_n, hq_p, hq_n;               // the bank's side to ground
 
     // TAIL
     parameter real itail = 2.5e-3 from (0:inf);      // each tail, at its operating point
@@ -122,6 +126,7 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real cbank_on = 90e-15 from [0:inf);
     parameter real rbank_on = 10 from (0:inf);
     parameter real cbank_gnd = 20e-15 from [0:inf);  // per drain, bank on
+    parameter real rbank_gnd = 5 from (0:inf);       // in series with cbank_gnd
     parameter real vband = 0.6;
 
     // GATE AND SOURCE NETWORK
@@ -137,13 +142,14 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real cgg_x = 0 from [0:inf);           // gate to gate
 
     // TANK LOSS
-    // Varactor channels and wiring, as a conductance across each tank at the
-    // oscillation frequency, a quadratic in vtune for each band; it carries no
-    // DC, since the drains sit at one level
-    parameter real gl00 = 0, gl01 = 0, gl02 = 0;     // band low (bank on)
-    parameter real gl10 = 0, gl11 = 0, gl12 = 0;     // band high
+    // Series resistances behind the drain node's capacitances, so the loss rises as
+    // the square of frequency as on the transistors: the varactors' own (gate and
+    // channel), a quadratic in vtune, and one behind cd0 for the rest of the node.
+    // The bank's are rbank_on and rbank_gnd.
+    parameter real rv0 = 0.3, rv1 = 0, rv2 = 0;
+    parameter real rloss = 0.1 from (0:inf);
 
-    real on_en, on_bank, cbank_across, gloss, tune;
+    real on_en, on_bank, cbank_across, rvar, tune;
 
     analog function real softplus;
         input x;
@@ -203,8 +209,7 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         on_en = 0.5 * (1 + tanh((V(en, vss) - ven) / 0.03));
         on_bank = 0.5 * (1 - tanh((V(band, vss) - vband) / 0.03));
         tune = V(vtune, vss);
-        gloss = max(on_bank * (gl00 + gl01 * tune + gl02 * tune * tune)
-            + (1 - on_bank) * (gl10 + gl11 * tune + gl12 * tune * tune), 0);
+        rvar = max(rv0 + rv1 * tune + rv2 * tune * tune, 1e-3);
 
         // TAILS
         I(ti, vss) <+ on_en * itail * tanh(max(V(ti, vss), 0) / vsat_tail)
@@ -253,10 +258,22 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(gq_n, vss) <+ ddt((cgb + cg0) * V(gq_n, vss));
 
         // DRAIN NODES
-        I(di_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
-        I(di_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
-        I(dq_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
-        I(dq_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_p, vi_p) <+ V(di_p, vi_p) / rvar;
+        I(di_n, vi_n) <+ V(di_n, vi_n) / rvar;
+        I(dq_p, vq_p) <+ V(dq_p, vq_p) / rvar;
+        I(dq_n, vq_n) <+ V(dq_n, vq_n) / rvar;
+        I(vi_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(vi_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vi_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(vi_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vq_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(vq_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vq_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(vq_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_p, ri_p) <+ V(di_p, ri_p) / rloss;
+        I(di_n, ri_n) <+ V(di_n, ri_n) / rloss;
+        I(dq_p, rq_p) <+ V(dq_p, rq_p) / rloss;
+        I(dq_n, rq_n) <+ V(dq_n, rq_n) / rloss;
+        I(ri_p, vss) <+ ddt(cd0 * V(ri_p, vss));
+        I(ri_n, vss) <+ ddt(cd0 * V(ri_n, vss));
+        I(rq_p, vss) <+ ddt(cd0 * V(rq_p, vss));
+        I(rq_n, vss) <+ ddt(cd0 * V(rq_n, vss));
         I(di_p, vss) <+ ddt(`DRAIN_CHARGE(V(di_p, vss), V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
         I(di_n, vss) <+ ddt(`DRAIN_CHARGE(V(di_n, vss), V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
         I(dq_p, vss) <+ ddt(`DRAIN_CHARGE(V(dq_p, vss), V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
@@ -274,10 +291,14 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(bi, di_n) <+ V(bi, di_n) / rbank_on;
         I(dq_p, bq) <+ ddt(cbank_across * V(dq_p, bq));
         I(bq, dq_n) <+ V(bq, dq_n) / rbank_on;
-        I(di_p, vss) <+ ddt(on_bank * cbank_gnd * V(di_p, vss));
-        I(di_n, vss) <+ ddt(on_bank * cbank_gnd * V(di_n, vss));
-        I(dq_p, vss) <+ ddt(on_bank * cbank_gnd * V(dq_p, vss));
-        I(dq_n, vss) <+ ddt(on_bank * cbank_gnd * V(dq_n, vss));
+        I(di_p, hi_p) <+ V(di_p, hi_p) / rbank_gnd;
+        I(di_n, hi_n) <+ V(di_n, hi_n) / rbank_gnd;
+        I(dq_p, hq_p) <+ V(dq_p, hq_p) / rbank_gnd;
+        I(dq_n, hq_n) <+ V(dq_n, hq_n) / rbank_gnd;
+        I(hi_p, vss) <+ ddt(on_bank * cbank_gnd * V(hi_p, vss));
+        I(hi_n, vss) <+ ddt(on_bank * cbank_gnd * V(hi_n, vss));
+        I(hq_p, vss) <+ ddt(on_bank * cbank_gnd * V(hq_p, vss));
+        I(hq_n, vss) <+ ddt(on_bank * cbank_gnd * V(hq_n, vss));
 
         // S2 PHASE NETWORK
         I(si_p, xi_p) <+ V(si_p, xi_p) / rs;
@@ -307,8 +328,6 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
         I(gi_p, gi_n) <+ ddt(cgg_x * V(gi_p, gi_n));
         I(gq_p, gq_n) <+ ddt(cgg_x * V(gq_p, gq_n));
-        I(di_p, di_n) <+ gloss * V(di_p, di_n);
-        I(dq_p, dq_n) <+ gloss * V(dq_p, dq_n);
 
         // UNUSED PINS
         // The bank follows band, never sw and swb, and the tail is set by itail
