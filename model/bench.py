@@ -3,6 +3,7 @@
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,18 +13,27 @@ from meas.errors import MeasError
 from model import fit, sims
 
 POINTS = [(band, vtune) for band in (0, 1) for vtune in (0.1, 0.6, 1.1)]
-NOT_PARAMETERS = ("current_rms_pct", "id_op_ma", "charge_rms_ff", "drain_worst_ff", "ctank",
-                  "bank_loss")
+# The block check's and the six points' runs are independent: three at a time,
+# each ngspice on one thread
+JOBS = 3
+# temp is the run's, which the model reads as $temperature
+NOT_PARAMETERS = ("current_rms_pct", "current_all_rms_pct", "id_op_ma", "charge_rms_ff",
+                  "drain_worst_ff", "ctank", "bank_loss", "loss_rms_us", "temp")
 
 
 def environment():
     env = {}
     for key, name in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"),
-                      ("folder", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD")):
+                      ("folder", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"),
+                      ("temp", "SIGNOFF_TEMP")):
         if not os.environ.get(name):
             raise MeasError(f"{name} is not set")
         env[key] = os.environ[name]
-    env["vdd"] = float(env["vdd"])
+    for key in ("vdd", "temp"):
+        try:
+            env[key] = float(env[key])
+        except ValueError:
+            raise MeasError(f"{key} = {env[key]!r} is not a number") from None
     for key in ("header", "netlist", "folder"):
         if not Path(env[key]).exists():
             raise MeasError(f"{env[key]} does not exist")
@@ -44,22 +54,32 @@ def fit_model(folder, env):
     params["ctail"] = fit.check("ctail", sims.tail_capacitance(folder, env, vs), 10e-15, 1e-12)
     curves, rs = sims.pair_dc(folder, env, vs)
     params["rs"] = fit.check("rs", rs, 1, 50)
-    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair, params["itail"]))
+    params.update(fit.fit_current(curves, vs, vdd, source_levels, pair, env["temp"]))
 
     # CHARGES
     on = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 0)
     off = sims.operating_matrix(folder, env, vs, sims.AC_HZ, 1)
-    off_reference = sims.operating_matrix(folder, env, vs, sims.REFERENCE_HZ, 1)
     params.update(fit.fit_cross(off[0]))
-    params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vdd - vs))
+    params.update(fit.fit_charge(sims.pair_charge(folder, env, vs), params, vs, vdd))
     params.update(fit.fit_source(off[0], params, vdd - vs, vdd - vs))
-    params.update(fit.fit_bank(on, off, off_reference, sims.AC_HZ))
+    params.update(fit.fit_bank(on, off))
     drain, tune = sims.drain_sweep(folder, env, vs)
     params.update(fit.fit_drain(drain, params, vs, vdd))
     params.update(fit.fit_tune(tune, params, vdd))
-    params.update(fit.fit_loss(drain, off_reference, params, vdd))
+    params.update(fit.fit_loss(drain, params, vdd))
     params["ctank"] = fit.tank_capacitance(on[0])
     return params
+
+
+def law_figures(params, device, vdd):
+    """The law's fit over the swing, and its gm, gds and gmb against the held device's."""
+    law = fit.law_small_signal(params, vdd, vdd, params["vtail0"])
+    figures = [("fit_current_rms_pct", params["current_rms_pct"]),
+               ("fit_current_all_rms_pct", params["current_all_rms_pct"])]
+    for name in ("gm", "gds", "gmb"):
+        figures += [(f"op_{name}_ms", 1e3 * device[name]), (f"law_{name}_ms", 1e3 * law[name]),
+                    (f"law_{name}_err_pct", 100 * (law[name] / device[name] - 1))]
+    return figures
 
 
 def card(params):
@@ -71,20 +91,36 @@ def card(params):
 def main():
     try:
         env = environment()
-        folder = env["folder"]
+        folder, vdd = env["folder"], env["vdd"]
         params = fit_model(folder, env)
         model_card = card(params)
         Path(folder, "tobquad_core_fit.spice").write_text(model_card + "\n")
         transistor_top = (sims.ROOT / "cells" / "tobquad.spice").read_text()
         model_top = sims.model_top(model_card)
-        figures = []
+        figures = law_figures(params, sims.pair_small_signal(folder, env, params["vtail0"]), vdd)
+
+        # RUNS
+        vs = params["vtail0"]
+        cores = {"check_transistors": sims.CORE_LINE,
+                 "check_model": sims.model_core_line(model_card)}
+        tops = {"transistors": transistor_top, "model": model_top}
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            checks = {(name, point): pool.submit(sims.check_point, folder, env, vs, name, core,
+                                                 point)
+                      for name, core in cores.items() for point in sims.CHECK_POINTS}
+            transients = {(name, band, vtune): pool.submit(
+                              sims.transient, folder, env,
+                              f"{name}_b{band}_{int(round(vtune * 10)):02d}", top, band, vtune)
+                          for band, vtune in POINTS for name, top in tops.items()}
+            checks = {key: job.result() for key, job in checks.items()}
+            transients = {key: job.result() for key, job in transients.items()}
 
         # BLOCK CHECK
-        vs = params["vtail0"]
-        transistors = sims.block_check(folder, env, vs, "check_transistors", sims.CORE_LINE)
-        model = sims.block_check(folder, env, vs, "check_model", sims.model_core_line(model_card))
         c_errors, g_errors = [], []
-        for (band, vtune, _), (g_t, c_t), (g_m, c_m) in zip(sims.CHECK_POINTS, transistors, model):
+        for point in sims.CHECK_POINTS:
+            band, vtune, _ = point
+            (g_t, c_t), (g_m, c_m) = (checks["check_transistors", point],
+                                      checks["check_model", point])
             tag = f"b{band}_{int(round(vtune * 100)):03d}"
             c_errors.append(100 * (c_m / c_t - 1))
             g_errors.append(100 * (g_m - g_t) / abs(g_t))
@@ -98,18 +134,15 @@ def main():
         errors = []
         for band, vtune in POINTS:
             tag = f"b{band}_{int(round(vtune * 10)):02d}"
-            f_transistors, swing_transistors = sims.transient(folder, env, f"transistors_{tag}",
-                                                              transistor_top, band, vtune)
-            f_model, swing_model = sims.transient(folder, env, f"model_{tag}", model_top,
-                                                  band, vtune)
+            f_transistors, swing_transistors = transients["transistors", band, vtune]
+            f_model, swing_model = transients["model", band, vtune]
             error = 100 * (f_model / f_transistors - 1)
             errors.append(abs(error))
             figures += [(f"f_transistors_{tag}_ghz", f_transistors / 1e9),
                         (f"f_model_{tag}_ghz", f_model / 1e9), (f"err_{tag}_pct", error),
                         (f"swing_ratio_{tag}", swing_model / swing_transistors)]
         figures.append(("freq_err_pct", max(errors)))
-        figures += [("fit_current_rms_pct", params["current_rms_pct"]),
-                    ("fit_itail_ma", 1e3 * params["itail"]),
+        figures += [("fit_itail_ma", 1e3 * params["itail"]),
                     ("fit_charge_rms_ff", params["charge_rms_ff"]),
                     ("fit_drain_worst_ff", params["drain_worst_ff"])]
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

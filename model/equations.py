@@ -6,6 +6,11 @@ U_STEPS = 12
 VD_STEPS = 8
 
 
+# Boltzmann's constant over the electron charge, as constants.vams gives them
+K_OVER_Q = 1.3806503e-23 / 1.602176462e-19
+NEWTON_STEPS = 5
+
+
 def softplus(x):
     return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
 
@@ -18,43 +23,84 @@ def smooth_abs(x, width=1e-3):
     return np.sqrt(x * x + width * width)
 
 
+def thermal_voltage(p):
+    return K_OVER_Q * (p["temp"] + 273.15)
+
+
+def inversion_charge(x):
+    """q with 2 q + ln q = x, by Newton steps on ln q.
+
+    The start is ln(1 + exp(x / 2)), and x itself below -30, where that start
+    underflows. A fixed count of steps keeps q smooth in x: five take every x of
+    a sweep or a transient to rounding.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.where(x < -30, x, np.log(softplus(np.maximum(x, -30) / 2)))
+    for _ in range(NEWTON_STEPS):
+        q = np.exp(y)
+        y = y - (2 * q + y - x) / (2 * q + 1)
+    return np.exp(y)
+
+
+def inversion_charges(vg, vd, vs, p):
+    """Normalised inversion charge at the source end (qf) and the drain end (qr).
+
+    EKV's v_p - v_x = U_T (2 q + ln q) at each end, with the gate moving the
+    pinch-off voltage by 1/n and the channel's own potential entering with nb/n,
+    so that n is the gate's slope and nb - 1 the body effect's share of gm. The
+    barrier lowering sigma flattens out over vdibl.
+    """
+    ut = thermal_voltage(p)
+    vds = smooth_abs(vd - vs)
+    dibl = p["sigma"] * p["vdibl"] * np.log1p(vds / p["vdibl"])
+    gate = vg - p["vt0"] + dibl
+    qf = inversion_charge((gate - p["nb"] * vs) / (p["n"] * ut))
+    qr = inversion_charge((gate - p["nb"] * vd) / (p["n"] * ut))
+    return qf, qr
+
+
 def pair_current(vg, vd, vs, p):
     """Drain current of one pair device, every voltage against the bulk (vss).
 
-    A charge-based law: the channel's inversion level at the source end (uf) and
-    at the drain end (ur) follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
-    so the current is odd in vds and the body effect comes with n; sigma is the
-    drain-induced barrier lowering. theta softens it with the mean inversion level,
-    ecl with the channel's own voltage drop (velocity saturation), and lambda adds
-    channel-length modulation.
+    I_spec [(qf^2 + qf) - (qr^2 + qr)], odd in vds. Velocity saturation keeps each
+    end at least ksat of the other's charge, so the channel pinches before qr
+    reaches zero; theta softens the current with the mean inversion charge, ecl
+    with the channel's own drop, and lambda adds channel-length modulation.
     """
-    pinch = (vg - p["vt0"] + p["sigma"] * smooth_abs(vd - vs)) / p["n"]
-    uf = p["vsm"] * softplus((pinch - vs) / p["vsm"])
-    ur = p["vsm"] * softplus((pinch - vd) / p["vsm"])
-    channel = uf - ur
-    return (0.5 * p["beta"] * p["n"] * channel * (uf + ur)
-            / (1 + p["theta"] * 0.5 * (uf + ur) + p["ecl"] * smooth_abs(channel))
+    ut = thermal_voltage(p)
+    qf, qr = inversion_charges(vg, vd, vs, p)
+    forward = np.sqrt(qf * qf + (p["ksat"] * qr) ** 2)
+    reverse = np.sqrt(qr * qr + (p["ksat"] * qf) ** 2)
+    spec = 2 * p["n"] * p["beta"] * ut * ut
+    return (spec * ((forward * forward + forward) - (reverse * reverse + reverse))
+            / (1 + p["theta"] * ut * (forward + reverse)
+               + p["ecl"] * smooth_abs(2 * ut * (forward - reverse)))
             * (1 + p["lambda"] * smooth_abs(vd - vs)))
 
 
-def channel_charge(vgs, vds, vthq, nvtq, kdsat):
-    """Gate and drain charge per farad of cch."""
-    vgst = nvtq * softplus((vgs - vthq) / nvtq)
-    vsat = kdsat * vgst + 1e-3
-    vpos = 0.5 * (vds + np.sqrt(vds * vds + 1e-4))
-    vdse = 0.5 * (vpos + vsat - np.sqrt((vpos - vsat) ** 2 + 1e-4))
-    alpha = 1 - vdse / vsat
-    qi = -vgst * 2 / 3 * (1 + alpha + alpha ** 2) / (1 + alpha)
-    qd = -vgst * (4 + 8 * alpha + 12 * alpha ** 2 + 6 * alpha ** 3) / (15 * (1 + alpha) ** 2)
-    return -qi, qd
+def pair_charges(vg, vd, vs, p):
+    """Gate, drain and source charge of one pair device per farad of cch.
+
+    EKV's Ward-Dutton partition of the channel between qf and qr, in units of
+    2 n U_T so that cch is the gate's capacitance in strong inversion: the drain
+    takes half the channel at vds = 0 and 0.4 of it in saturation.
+    """
+    ut = thermal_voltage(p)
+    qf, qr = inversion_charges(vg, vd, vs, p)
+    xf, xr = qf + 0.5, qr + 0.5
+    total = xf + xr
+    qi = 1 - 4 / 3 * (xf * xf + xf * xr + xr * xr) / total
+    qd = 0.5 - 4 / 15 * (3 * xr ** 3 + 6 * xr * xr * xf + 4 * xr * xf * xf + 2 * xf ** 3) / (
+        total * total)
+    qs = qi - qd
+    scale = 2 * p["n"] * ut
+    return -scale * (qd + qs), scale * qd, scale * qs
 
 
-def channel_jacobian(vgs, vds, vthq, nvtq, kdsat, step=1e-4):
-    """d(qg, qd, qs)/d(vd, vg, vs) per farad of cch, source charge -(qg + qd)."""
+def charge_jacobian(vg, vd, vs, p, step=1e-4):
+    """d(qg, qd, qs)/d(vd, vg, vs) per farad of cch, every terminal against the bulk."""
     def charges(vg_delta, vd_delta, vs_delta):
-        qg, qd = channel_charge(vgs + vg_delta - vs_delta, vds + vd_delta - vs_delta,
-                                vthq, nvtq, kdsat)
-        return np.array([qg, qd, -(qg + qd)])
+        return np.array(pair_charges(vg + vg_delta, vd + vd_delta, vs + vs_delta, p))
 
     columns = {}
     for name, delta in (("d", (0, 1, 0)), ("g", (1, 0, 0)), ("s", (0, 0, 1))):
@@ -100,3 +146,20 @@ def drain_capacitance(vd, vt, p):
     vd, vt = np.atleast_1d(vd), np.atleast_1d(vt)
     return (varactor_basis(vd, vt, p) @ varactor_coefficients(p)
             + drain_basis(vd, vt, p) @ drain_coefficients(p))
+
+
+def varactor_resistance(vt, p):
+    """Series resistance of one drain's varactors, against vtune."""
+    return np.maximum(p["rv0"] + p["rv1"] * vt + p["rv2"] * vt * vt, 1e-3)
+
+
+def loss_slopes(vd, vt, band, p):
+    """Conductance over omega squared of a drain node's series branches, to vss and
+    across the tank: each branch gives (omega C)^2 R while omega R C stays small."""
+    vd, vt, band = np.atleast_1d(vd), np.atleast_1d(vt), np.atleast_1d(band)
+    on = (band == 0).astype(float)
+    varactor = varactor_basis(vd, vt, p) @ varactor_coefficients(p)
+    ground = (varactor ** 2 * varactor_resistance(vt, p) + p["cd0"] ** 2 * p["rloss"]
+              + on * p["cbank_gnd"] ** 2 * p["rbank_gnd"])
+    across = on * p["cbank_on"] ** 2 * p["rbank_on"]
+    return ground, across

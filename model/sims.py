@@ -12,11 +12,14 @@ from meas.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_HZ = 5.3e9
-REFERENCE_HZ = 1e8
+# straddle both bands, so the loss is read against frequency
+LOSS_HZ = (4.9e9, 6.2e9)
 TANKS = {"i": ("di_p", "di_n", "gi_p", "gi_n", "si_p", "si_n", "ti", "xsi_p", "xsi_n"),
          "q": ("dq_p", "dq_n", "gq_p", "gq_n", "sq_p", "sq_n", "tq", "xsq_p", "xsq_n")}
 VTUNE_SWEEP = (0.1, 0.35, 0.6, 0.85, 1.1)
 DRAIN_SWEEP = np.round(np.arange(-0.6, 0.61, 0.05), 3)
+# the gates swing in antiphase with the drains
+GATE_LEVELS = (-0.2, 0.0, 0.2)
 VGS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
 VDS_GRID = np.round(np.arange(0.1, 0.91, 0.1), 3)
 TRANSIENT_NS = 16
@@ -121,11 +124,21 @@ def tail_sweep(folder, env, vs):
     return table["v-sweep"], table["tail"]
 
 
+# Finer gate levels about the operating point, where the gates swing
+PAIR_FINE = np.round(np.arange(-0.35, 0.351, 0.025), 3)
+SMALL_SIGNAL_HZ = 1e6
+
+
 def pair_dc(folder, env, vs):
     """Drain current of pair I's p device over vgs and vds, its source held; rs from a step."""
     vdd = env["vdd"]
     vgs0 = round(vdd - vs, 4)
-    levels = sorted(set(VGS_GRID.tolist() + [0.0, 1.0, vgs0 - 0.01, vgs0, vgs0 + 0.01]))
+    levels = [0.0, 1.0] + VGS_GRID.tolist()
+    for offset in PAIR_FINE:
+        level = round(vgs0 + offset, 4)
+        if 0 <= level <= 1 and min(abs(level - other) for other in levels) > 0.004:
+            levels.append(level)
+    levels = sorted(levels)
     body = []
     for vgs in levels:
         body.append(f"alter vgip dc {vs + vgs:.4f}")
@@ -145,6 +158,19 @@ def pair_dc(folder, env, vs):
                             "v-sweep", 10)
         curves[vgs] = (table["v-sweep"] - vs, table["id"])
     return curves, rs
+
+
+def pair_small_signal(folder, env, vs):
+    """gm, gds and the source's own dId/dvs of pair I's p device at the operating point."""
+    body = []
+    for k, drive in enumerate(("vgip", "vdip", "vxip")):
+        body += ac_point(drive, ("vdip",), f"small {k}", SMALL_SIGNAL_HZ)
+    log = run(folder, "pair_small_signal", "\n".join(["held core: pair small signal",
+                                                     fixture(env, vs), control("\n".join(body))]))
+    rows = tagged(log, "small", 3)
+    gm, gds, gs = rows[:, 2]
+    # the four terminal derivatives sum to zero, which gives the bulk's
+    return {"gm": gm, "gds": gds, "gmb": -(gm + gds + gs)}
 
 
 def ac_point(drive, readings, tag, hz):
@@ -199,40 +225,78 @@ def operating_matrix(folder, env, vs, hz, band):
 
 
 def drain_sweep(folder, env, vs):
-    """Self and cross capacitance of tank I's p drain over vd, vtune and band, and the
-    part of its charge that returns through vtune (the varactors' channels); and
-    vtune's own capacitance with the drains at vdd.
+    """Self and cross admittance of tank I's p drain over gate level, vd, vtune and band,
+    with the part of its charge that returns through vtune (the varactors' channels),
+    at the two loss frequencies; and vtune's own capacitance with the drains at vdd.
 
     Tank Q is drawn as tank I's mirror image, and its extracted nodes match
-    within a femtofarad at the operating point, so one tank is swept.
+    within a femtofarad at the operating point, so one tank is swept. The p gate
+    moves with the sweep's gate level, the n gate stays at vdd.
     """
     vdd = env["vdd"]
+    low, high = LOSS_HZ
+    readings = ("vdip", "vdin", "vtune")
     body = []
-    for band in (0, 1):
-        body.append(band_lines(band, vdd))
-        for vt in VTUNE_SWEEP:
-            body.append(f"alter vtune dc {vt}")
-            for dv in DRAIN_SWEEP:
-                body.append(f"alter vdip dc {vdd + dv:.4f}")
-                body += ac_point("vdip", ("vdip", "vdin", "vtune"),
-                                 f"drain {band} {vt} {vdd + dv:.4f}", AC_HZ)
-            body.append(f"alter vdip dc {vdd}")
-            body += ac_point("vtune", ("vtune",), f"tune {band} {vt}", AC_HZ)
+    for offset in GATE_LEVELS:
+        body.append(f"alter vgip dc {vdd + offset:.4f}")
+        for band in (0, 1):
+            body.append(band_lines(band, vdd))
+            for vt in VTUNE_SWEEP:
+                body.append(f"alter vtune dc {vt}")
+                for dv in DRAIN_SWEEP:
+                    body += [f"alter vdip dc {vdd + dv:.4f}", "alter @vdip[acmag]=1",
+                             f"ac lin 3 {low} {high}"]
+                    names = []
+                    # ngspice's lin 2 gives one point: three, the middle one a check
+                    for k, source in enumerate(readings):
+                        for j in range(3):
+                            body.append(f"let c{k}{j} = -imag(i({source})[{j}])"
+                                        f"/(2*pi*frequency[{j}])")
+                            body.append(f"let g{k}{j} = -real(i({source})[{j}])")
+                            names += [f"$&c{k}{j}", f"$&g{k}{j}"]
+                    body += [f"echo \"drain {offset} {band} {vt} {vdd + dv:.4f} "
+                             f"{' '.join(names)}\"", "alter @vdip[acmag]=0", "destroy all"]
+                body.append(f"alter vdip dc {vdd}")
+                if offset == 0:
+                    body += ac_point("vtune", ("vtune",), f"tune {band} {vt}", AC_HZ)
+    body.append(f"alter vgip dc {vdd}")
     log = run(folder, "drain", "\n".join(["held core: drain C-V", fixture(env, vs),
                                           control("\n".join(body))]))
-    return tagged(log, "drain", 9), tagged(log, "tune", 4)
+    rows = tagged(log, "drain", 4 + 6 * len(readings))
+    return DrainSweep(rows), tagged(log, "tune", 4)
+
+
+class DrainSweep:
+    """Columns of the drain sweep by name: gate offset, band, vtune, vd, then for each
+    reading (pp, pn, tune) its capacitance and conductance at the low loss frequency,
+    midway and at the high one."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.gate, self.band, self.vt, self.vd = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+        for k, reading in enumerate(("pp", "pn", "tune")):
+            base = 4 + 6 * k
+            setattr(self, f"c_{reading}", rows[:, [base, base + 2, base + 4]])
+            setattr(self, f"g_{reading}", rows[:, [base + 1, base + 3, base + 5]])
+
+    def pick(self, mask):
+        return DrainSweep(self.rows[mask])
 
 
 # BLOCK CHECK
-# The core alone, transistors or model, with its drains and gates driven by
-# sinusoids about their levels, its S2 ends and tail taps held and vtune fed as
-# at the pin, so that the fundamental current of a drain gives the node's
-# large-signal conductance and capacitance. The points lie away from the model
-# row's six.
+# The core alone, transistors or model, with tank I's drains, gates and S2 ends
+# driven by sinusoids about their levels, its tail taps and tank Q held, and vtune
+# fed as at the pin, so that the fundamental current of a drain gives the node's
+# large-signal conductance and capacitance. Transistor transients at band 1,
+# vtune 0.35 and 0.85 V (tt) put the gates at 0.68 of the drains in antiphase and
+# the S2 ends at 0.30 of them, 80 degrees ahead, driven by tank Q through S2. The
+# points lie away from the model row's six.
 
-CHECK_POINTS = ((1, 0.35, 0.5), (1, 0.85, 0.7), (0, 0.85, 0.6))  # band, vtune, drain pp
+CHECK_POINTS = ((1, 0.35, 0.45), (1, 0.85, 0.47), (0, 0.85, 0.43))  # band, vtune, drain pp
 CHECK_HZ = 5.5e9
-CHECK_GATE_RATIO = 0.63          # the gate winding's open-circuit ratio
+CHECK_GATE_RATIO = 0.68
+CHECK_SOURCE_RATIO = 0.30
+CHECK_SOURCE_PHASE = 80          # degrees ahead of the drain
 CHECK_PERIODS = 8
 
 
@@ -240,6 +304,7 @@ def check_deck(env, vs, core, band, vtune, swing):
     vdd = env["vdd"]
     drain = swing / 2
     gate = CHECK_GATE_RATIO * drain
+    source = CHECK_SOURCE_RATIO * drain
     lines = [f".include {env['header']}", f".include {env['netlist']}", f"Vdd vdd 0 {vdd}",
              "Iref vdd iref 100u",
              "Xb iref 0 vdd en_bias nb_core nb_buf vg_bias sw_bias swb_bias vdd 0 tobquad_bias",
@@ -250,12 +315,12 @@ def check_deck(env, vs, core, band, vtune, swing):
              f"Vdip di_p 0 sin({vdd} {drain} {CHECK_HZ})",
              f"Vdin di_n 0 sin({vdd} {-drain} {CHECK_HZ})",
              f"Vgip gi_p 0 sin({vdd} {-gate} {CHECK_HZ})",
-             f"Vgin gi_n 0 sin({vdd} {gate} {CHECK_HZ})"]
-    for tank, (dp, dn, gp, gn, sp, sn, tail, _, _) in TANKS.items():
-        if tank == "q":
-            lines += [f"Vdqp {dp} 0 {vdd}", f"Vdqn {dn} 0 {vdd}", f"Vgqp {gp} 0 {vdd}",
-                      f"Vgqn {gn} 0 {vdd}"]
-        lines += [f"Vs{tank}p {sp} 0 {vs}", f"Vs{tank}n {sn} 0 {vs}", f"Vt{tank} {tail} 0 {vs}"]
+             f"Vgin gi_n 0 sin({vdd} {gate} {CHECK_HZ})",
+             f"Vsip si_p 0 sin({vs} {source:.6g} {CHECK_HZ} 0 0 {CHECK_SOURCE_PHASE})",
+             f"Vsin si_n 0 sin({vs} {-source:.6g} {CHECK_HZ} 0 0 {CHECK_SOURCE_PHASE})",
+             f"Vti ti 0 {vs}",
+             f"Vdqp dq_p 0 {vdd}", f"Vdqn dq_n 0 {vdd}", f"Vgqp gq_p 0 {vdd}",
+             f"Vgqn gq_n 0 {vdd}", f"Vsqp sq_p 0 {vs}", f"Vsqn sq_n 0 {vs}", f"Vtq tq 0 {vs}"]
     period = 1 / CHECK_HZ
     lines.append(control(f"tran 0.5p {CHECK_PERIODS * period:.6g} 0 0.5p\n"
                          "let idrain = -i(vdip)\nlet vdrain = v(di_p)\n"
@@ -272,20 +337,22 @@ def fundamental(t, v, hz, periods):
     return 2 * np.mean(values * np.exp(-2j * np.pi * hz * grid))
 
 
+def check_point(folder, env, vs, name, core, point):
+    """Large-signal G and C of drain di_p at one check point."""
+    band, vtune, swing = point
+    tag = f"{name}_b{band}_{int(round(vtune * 100)):03d}"
+    deck = check_deck(env, vs, core, band, vtune, swing).replace("check.txt", f"{tag}.txt")
+    run(folder, tag, f"block check: {name}, band {band}, vtune {vtune}\n" + deck)
+    table = read_wrdata(Path(folder) / f"{tag}.txt", "time", 200)
+    current = fundamental(table["time"], table["idrain"], CHECK_HZ, CHECK_PERIODS - 2)
+    voltage = fundamental(table["time"], table["vdrain"], CHECK_HZ, CHECK_PERIODS - 2)
+    admittance = current / voltage
+    return admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)
+
+
 def block_check(folder, env, vs, name, core):
     """Large-signal G and C of drain di_p at each check point."""
-    results = []
-    for band, vtune, swing in CHECK_POINTS:
-        tag = f"{name}_b{band}_{int(round(vtune * 100)):03d}"
-        run(folder, tag, f"block check: {name}, band {band}, vtune {vtune}\n"
-            + check_deck(env, vs, core, band, vtune, swing))
-        table = read_wrdata(Path(folder) / "check.txt", "time", 200)
-        (Path(folder) / "check.txt").rename(Path(folder) / f"{tag}.txt")
-        current = fundamental(table["time"], table["idrain"], CHECK_HZ, CHECK_PERIODS - 2)
-        voltage = fundamental(table["time"], table["vdrain"], CHECK_HZ, CHECK_PERIODS - 2)
-        admittance = current / voltage
-        results.append((admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)))
-    return results
+    return [check_point(folder, env, vs, name, core, point) for point in CHECK_POINTS]
 
 
 CORE_LINE = ("Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"

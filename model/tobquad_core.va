@@ -21,9 +21,10 @@
     + a11 * step_charge(u, ustep + 11 * dustep, wstep) \
     )
 
-// Charge of the rest of a drain node, which returns to vss
+// Charge of the rest of a drain node, which returns to vss, less its constant
+// part cd0, which sits behind the node's series loss
 `define DRAIN_CHARGE(vd, u) ( \
-    cd0 * (vd) + 0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
+    0.5 * cd1 * ((vd) - vd0) * ((vd) - vd0) \
     + b0 * step_charge(u, ustep, wstep) \
     + b1 * step_charge(u, ustep + dustep, wstep) \
     + b2 * step_charge(u, ustep + 2 * dustep, wstep) \
@@ -52,6 +53,9 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     electrical di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, sq_p, sq_n;
     electrical ti, tq, nb_core, en, vtune, sw, swb, vss, band;
     electrical xi_p, xi_n, xq_p, xq_n, bi, bq;
+    electrical vi_p, vi_n, vq_p, vq_n;               // varactor gates, behind their series loss
+    electrical ri_p, ri_n, rq_p, rq_n;               // cd0 of each drain node, behind rloss
+    electrical hi_p, hi_n, hq_p, hq_n;               // the bank's side to ground
 
     // TAIL
     parameter real itail = 2.5e-3 from (0:inf);      // each tail, at its operating point
@@ -63,28 +67,30 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
     // PAIR CURRENT
     // Each device on its own: the S2 winding and the MIM keep the two sources
-    // apart, so neither device's current follows the other's gate. A charge-based
-    // law in the terminal voltages against the bulk: the inversion levels at the
-    // source and drain ends follow the pinch-off voltage (vg - vt0 + sigma |vds|) / n,
-    // so the current is odd in vds and carries the body effect and the barrier
-    // lowering; theta and ecl soften it for mobility and velocity saturation.
+    // apart, so neither device's current follows the other's gate. EKV's
+    // charge-based law in the terminal voltages against the bulk: the normalised
+    // inversion charges at the source and drain ends follow
+    // (vg - vt0 + dibl - nb vx) / n = U_T (2 q + ln q), so the current is odd in
+    // vds, n is the gate's slope and nb - 1 the body effect's share of gm. The
+    // barrier lowering sigma flattens out over vdibl, velocity saturation keeps
+    // each end at least ksat of the other's charge, and theta and ecl soften the
+    // current for mobility and velocity saturation.
     parameter real beta = 0.03 from (0:inf);         // A/V^2
     parameter real vt0 = 0.45;
     parameter real n = 1.3 from [1:inf);
-    parameter real vsm = 0.08 from (0:inf);          // width of the weak-inversion corner
+    parameter real nb = 1.2 from [1:inf);            // body factor
     parameter real sigma = 0 from [0:inf);           // drain-induced barrier lowering
+    parameter real vdibl = 0.4 from (0:inf);
+    parameter real ksat = 0 from [0:1);
     parameter real theta = 0 from [0:inf);           // 1/V
     parameter real ecl = 0 from [0:inf);             // 1/V
     parameter real lambda = 0 from [0:inf);
 
     // PAIR CHARGE
-    // Ward-Dutton partition of a channel charge cch*vgst, with the pinch-off set at
-    // kdsat*vgst by velocity saturation; the overlaps have a slope against their
-    // own voltage, and the rest is linear.
+    // Ward-Dutton partition of the channel between the same inversion charges as
+    // the current, cch the gate's in strong inversion; the overlaps have a slope
+    // against their own voltage, and the rest is linear.
     parameter real cch = 300e-15 from [0:inf);
-    parameter real vthq = 0.35;
-    parameter real nvtq = 0.04 from (0:inf);
-    parameter real kdsat = 0.5 from (0:2];
     parameter real cgdo = 80e-15 from [0:inf);
     parameter real cgso = 80e-15 from [0:inf);
     parameter real kgdo = 0;                         // F/V, overlap against vgd
@@ -122,6 +128,7 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real cbank_on = 90e-15 from [0:inf);
     parameter real rbank_on = 10 from (0:inf);
     parameter real cbank_gnd = 20e-15 from [0:inf);  // per drain, bank on
+    parameter real rbank_gnd = 5 from (0:inf);       // in series with cbank_gnd
     parameter real vband = 0.6;
 
     // GATE AND SOURCE NETWORK
@@ -137,13 +144,14 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     parameter real cgg_x = 0 from [0:inf);           // gate to gate
 
     // TANK LOSS
-    // Varactor channels and wiring, as a conductance across each tank at the
-    // oscillation frequency, a quadratic in vtune for each band; it carries no
-    // DC, since the drains sit at one level
-    parameter real gl00 = 0, gl01 = 0, gl02 = 0;     // band low (bank on)
-    parameter real gl10 = 0, gl11 = 0, gl12 = 0;     // band high
+    // Series resistances behind the drain node's capacitances, so the loss rises as
+    // the square of frequency as on the transistors: the varactors' own (gate and
+    // channel), a quadratic in vtune, and one behind cd0 for the rest of the node.
+    // The bank's are rbank_on and rbank_gnd.
+    parameter real rv0 = 0.3, rv1 = 0, rv2 = 0;
+    parameter real rloss = 0.1 from (0:inf);
 
-    real on_en, on_bank, cbank_across, gloss, tune;
+    real on_en, on_bank, cbank_across, rvar, tune, ut;
 
     analog function real softplus;
         input x;
@@ -157,38 +165,70 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         lncosh = abs(x) + ln(1 + exp(-2 * abs(x))) - ln(2);
     endfunction
 
+    // q with 2 q + ln q = x, by a fixed count of Newton steps on ln q from
+    // ln(1 + exp(x / 2)); below x = -30 that start underflows and x itself is used
+    analog function real inversion_charge;
+        input x;
+        real x;
+        real y;
+        integer step;
+        begin
+            y = (x < -30) ? x : ln(softplus(x / 2));
+            for (step = 0; step < 5; step = step + 1)
+                y = y - (2 * exp(y) + y - x) / (2 * exp(y) + 1);
+            inversion_charge = exp(y);
+        end
+    endfunction
+
+    // Inversion charge at the source end (select 0) or the drain end (select 1)
+    analog function real end_charge;
+        input select, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl;
+        integer select;
+        real vg, vd, vs, ut, vt0, n, nb, sigma, vdibl;
+        real vds, dibl, gate;
+        begin
+            vds = sqrt((vd - vs) * (vd - vs) + 1e-6);
+            dibl = sigma * vdibl * ln(1 + vds / vdibl);
+            gate = vg - vt0 + dibl;
+            end_charge = inversion_charge((gate - nb * ((select == 0) ? vs : vd)) / (n * ut));
+        end
+    endfunction
+
     // Drain current of one device of a pair, voltages against the bulk
     analog function real pair_current;
-        input vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
-        real vg, vd, vs, beta, vt0, n, vsm, sigma, theta, ecl, lambda;
-        real pinch, uf, ur, channel;
+        input vg, vd, vs, ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda;
+        real vg, vd, vs, ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda;
+        real qf, qr, forward, reverse, spec;
         begin
-            pinch = (vg - vt0 + sigma * sqrt((vd - vs) * (vd - vs) + 1e-6)) / n;
-            uf = vsm * softplus((pinch - vs) / vsm);
-            ur = vsm * softplus((pinch - vd) / vsm);
-            channel = uf - ur;
-            pair_current = 0.5 * beta * n * channel * (uf + ur)
-                / (1 + theta * 0.5 * (uf + ur) + ecl * sqrt(channel * channel + 1e-6))
+            qf = end_charge(0, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl);
+            qr = end_charge(1, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl);
+            forward = sqrt(qf * qf + (ksat * qr) * (ksat * qr));
+            reverse = sqrt(qr * qr + (ksat * qf) * (ksat * qf));
+            spec = 2 * n * beta * ut * ut;
+            pair_current = spec * ((forward * forward + forward) - (reverse * reverse + reverse))
+                / (1 + theta * ut * (forward + reverse)
+                   + ecl * sqrt(4 * ut * ut * (forward - reverse) * (forward - reverse) + 1e-6))
                 * (1 + lambda * sqrt((vd - vs) * (vd - vs) + 1e-6));
         end
     endfunction
 
-    // Intrinsic channel charge of one device: select 0 for the gate, 1 for the drain
-    analog function real channel_charge;
-        input select, vgs, vds, cch, vthq, nvtq, kdsat;
+    // Channel charge of one device, voltages against the bulk: select 0 for the
+    // gate, 1 for the drain, 2 for the source
+    analog function real pair_charge;
+        input select, vg, vd, vs, ut, cch, vt0, n, nb, sigma, vdibl;
         integer select;
-        real vgs, vds, cch, vthq, nvtq, kdsat;
-        real vgst, vsat, vpos, vdse, alpha, qi, qd;
+        real vg, vd, vs, ut, cch, vt0, n, nb, sigma, vdibl;
+        real xf, xr, total, qi, qd, qs;
         begin
-            vgst = nvtq * softplus((vgs - vthq) / nvtq);
-            vsat = kdsat * vgst + 1e-3;
-            vpos = 0.5 * (vds + sqrt(vds * vds + 1e-4));
-            vdse = 0.5 * (vpos + vsat - sqrt((vpos - vsat) * (vpos - vsat) + 1e-4));
-            alpha = 1 - vdse / vsat;
-            qi = -cch * vgst * 2 / 3 * (1 + alpha + alpha * alpha) / (1 + alpha);
-            qd = -cch * vgst * (4 + 8 * alpha + 12 * alpha * alpha + 6 * alpha * alpha * alpha)
-                / (15 * (1 + alpha) * (1 + alpha));
-            channel_charge = (select == 0) ? -qi : qd;
+            xf = end_charge(0, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl) + 0.5;
+            xr = end_charge(1, vg, vd, vs, ut, vt0, n, nb, sigma, vdibl) + 0.5;
+            total = xf + xr;
+            qi = 1 - 4.0 / 3.0 * (xf * xf + xf * xr + xr * xr) / total;
+            qd = 0.5 - 4.0 / 15.0 * (3 * xr * xr * xr + 6 * xr * xr * xf + 4 * xr * xf * xf
+                                     + 2 * xf * xf * xf) / (total * total);
+            qs = qi - qd;
+            pair_charge = 2 * n * ut * cch * ((select == 0) ? -(qd + qs)
+                                              : ((select == 1) ? qd : qs));
         end
     endfunction
 
@@ -200,11 +240,11 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
     endfunction
 
     analog begin
+        ut = `P_K * $temperature / `P_Q;
         on_en = 0.5 * (1 + tanh((V(en, vss) - ven) / 0.03));
         on_bank = 0.5 * (1 - tanh((V(band, vss) - vband) / 0.03));
         tune = V(vtune, vss);
-        gloss = max(on_bank * (gl00 + gl01 * tune + gl02 * tune * tune)
-            + (1 - on_bank) * (gl10 + gl11 * tune + gl12 * tune * tune), 0);
+        rvar = max(rv0 + rv1 * tune + rv2 * tune * tune, 1e-3);
 
         // TAILS
         I(ti, vss) <+ on_en * itail * tanh(max(V(ti, vss), 0) / vsat_tail)
@@ -216,23 +256,31 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
         // PAIR I
         I(di_p, xi_p) <+ pair_current(V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(di_n, xi_n) <+ pair_current(V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
-        I(gi_p, xi_p) <+ ddt(channel_charge(0, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
-        I(di_p, xi_p) <+ ddt(channel_charge(1, V(gi_p, xi_p), V(di_p, xi_p), cch, vthq, nvtq, kdsat));
-        I(gi_n, xi_n) <+ ddt(channel_charge(0, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
-        I(di_n, xi_n) <+ ddt(channel_charge(1, V(gi_n, xi_n), V(di_n, xi_n), cch, vthq, nvtq, kdsat));
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
+        I(gi_p, xi_p) <+ ddt(pair_charge(0, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(di_p, xi_p) <+ ddt(pair_charge(1, V(gi_p, vss), V(di_p, vss), V(xi_p, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(gi_n, xi_n) <+ ddt(pair_charge(0, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(di_n, xi_n) <+ ddt(pair_charge(1, V(gi_n, vss), V(di_n, vss), V(xi_n, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
 
         // PAIR Q
         I(dq_p, xq_p) <+ pair_current(V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
         I(dq_n, xq_n) <+ pair_current(V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
-                                      beta, vt0, n, vsm, sigma, theta, ecl, lambda);
-        I(gq_p, xq_p) <+ ddt(channel_charge(0, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
-        I(dq_p, xq_p) <+ ddt(channel_charge(1, V(gq_p, xq_p), V(dq_p, xq_p), cch, vthq, nvtq, kdsat));
-        I(gq_n, xq_n) <+ ddt(channel_charge(0, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
-        I(dq_n, xq_n) <+ ddt(channel_charge(1, V(gq_n, xq_n), V(dq_n, xq_n), cch, vthq, nvtq, kdsat));
+                                      ut, beta, vt0, n, nb, sigma, vdibl, ksat, theta, ecl, lambda);
+        I(gq_p, xq_p) <+ ddt(pair_charge(0, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(dq_p, xq_p) <+ ddt(pair_charge(1, V(gq_p, vss), V(dq_p, vss), V(xq_p, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(gq_n, xq_n) <+ ddt(pair_charge(0, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
+        I(dq_n, xq_n) <+ ddt(pair_charge(1, V(gq_n, vss), V(dq_n, vss), V(xq_n, vss),
+                                       ut, cch, vt0, n, nb, sigma, vdibl));
 
         // OVERLAP, JUNCTIONS, GATE WIRING
         I(gi_p, di_p) <+ ddt(cgdo * V(gi_p, di_p) + 0.5 * kgdo * V(gi_p, di_p) * V(gi_p, di_p));
@@ -253,10 +301,22 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(gq_n, vss) <+ ddt((cgb + cg0) * V(gq_n, vss));
 
         // DRAIN NODES
-        I(di_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
-        I(di_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
-        I(dq_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
-        I(dq_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(dq_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_p, vi_p) <+ V(di_p, vi_p) / rvar;
+        I(di_n, vi_n) <+ V(di_n, vi_n) / rvar;
+        I(dq_p, vq_p) <+ V(dq_p, vq_p) / rvar;
+        I(dq_n, vq_n) <+ V(dq_n, vq_n) / rvar;
+        I(vi_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(vi_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vi_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(vi_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vq_p, vtune) <+ ddt(`VARACTOR_CHARGE(V(vq_p, vss) - (1 + kbody) * V(vtune, vss)));
+        I(vq_n, vtune) <+ ddt(`VARACTOR_CHARGE(V(vq_n, vss) - (1 + kbody) * V(vtune, vss)));
+        I(di_p, ri_p) <+ V(di_p, ri_p) / rloss;
+        I(di_n, ri_n) <+ V(di_n, ri_n) / rloss;
+        I(dq_p, rq_p) <+ V(dq_p, rq_p) / rloss;
+        I(dq_n, rq_n) <+ V(dq_n, rq_n) / rloss;
+        I(ri_p, vss) <+ ddt(cd0 * V(ri_p, vss));
+        I(ri_n, vss) <+ ddt(cd0 * V(ri_n, vss));
+        I(rq_p, vss) <+ ddt(cd0 * V(rq_p, vss));
+        I(rq_n, vss) <+ ddt(cd0 * V(rq_n, vss));
         I(di_p, vss) <+ ddt(`DRAIN_CHARGE(V(di_p, vss), V(di_p, vss) - (1 + kbody) * V(vtune, vss)));
         I(di_n, vss) <+ ddt(`DRAIN_CHARGE(V(di_n, vss), V(di_n, vss) - (1 + kbody) * V(vtune, vss)));
         I(dq_p, vss) <+ ddt(`DRAIN_CHARGE(V(dq_p, vss), V(dq_p, vss) - (1 + kbody) * V(vtune, vss)));
@@ -274,10 +334,14 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
         I(bi, di_n) <+ V(bi, di_n) / rbank_on;
         I(dq_p, bq) <+ ddt(cbank_across * V(dq_p, bq));
         I(bq, dq_n) <+ V(bq, dq_n) / rbank_on;
-        I(di_p, vss) <+ ddt(on_bank * cbank_gnd * V(di_p, vss));
-        I(di_n, vss) <+ ddt(on_bank * cbank_gnd * V(di_n, vss));
-        I(dq_p, vss) <+ ddt(on_bank * cbank_gnd * V(dq_p, vss));
-        I(dq_n, vss) <+ ddt(on_bank * cbank_gnd * V(dq_n, vss));
+        I(di_p, hi_p) <+ V(di_p, hi_p) / rbank_gnd;
+        I(di_n, hi_n) <+ V(di_n, hi_n) / rbank_gnd;
+        I(dq_p, hq_p) <+ V(dq_p, hq_p) / rbank_gnd;
+        I(dq_n, hq_n) <+ V(dq_n, hq_n) / rbank_gnd;
+        I(hi_p, vss) <+ ddt(on_bank * cbank_gnd * V(hi_p, vss));
+        I(hi_n, vss) <+ ddt(on_bank * cbank_gnd * V(hi_n, vss));
+        I(hq_p, vss) <+ ddt(on_bank * cbank_gnd * V(hq_p, vss));
+        I(hq_n, vss) <+ ddt(on_bank * cbank_gnd * V(hq_n, vss));
 
         // S2 PHASE NETWORK
         I(si_p, xi_p) <+ V(si_p, xi_p) / rs;
@@ -307,8 +371,6 @@ module tobquad_core(di_p, di_n, dq_p, dq_n, gi_p, gi_n, gq_p, gq_n, si_p, si_n, 
 
         I(gi_p, gi_n) <+ ddt(cgg_x * V(gi_p, gi_n));
         I(gq_p, gq_n) <+ ddt(cgg_x * V(gq_p, gq_n));
-        I(di_p, di_n) <+ gloss * V(di_p, di_n);
-        I(dq_p, dq_n) <+ gloss * V(dq_p, dq_n);
 
         // UNUSED PINS
         // The bank follows band, never sw and swb, and the tail is set by itail
