@@ -21,7 +21,7 @@ COUPLING = (0.5, 0.75, 1.0, 1.25, 1.5)
 TARGETS_GHZ = {0: (5.15, 5.25, 5.35), 1: (5.725, 5.7875, 5.85)}
 TUNING = (0.1, 0.3, 0.5, 0.7, 0.9, 1.1)
 LS2 = 0.2e-9
-WORKERS = 4
+WORKERS = 6
 QUADRATURE_DEG = 4.0
 CHECK_TOLERANCE = 0.1           # the model's step against the transistors', relative
 
