@@ -245,20 +245,19 @@ on the extracted cells.
        the fit windows had moved between attempts after reading the judged
        points; the model's swing ran 4 to 9 % high at fast.
      - serious
-     - A charge-based law, odd in vds, with the body effect through n and
-       barrier lowering, fitted from twelve starts over a window fixed from
-       the swing before any judged run (vgs within 0.3 V of the operating
-       point and 0.2 V of the line the cross-coupled gates trace, every vds
-       from 0.02 V, up to twice the tail current); the loss a quadratic in
-       vtune for each band; the varactors' charge returned through vtune. A
-       block check of the held core under imposed sinusoids at three points
-       off the judged ones holds C within 0.28 % and G within 4.6 % at every
-       corner. The row still misses: 0.604, 0.519 and 0.688 % at tt, slow and
-       fast, with the model's swing 2 to 4 % high and its capacitance 0.5 to
-       0.8 % high under the transistors' own waveforms (pending,
-       runs/attempts/model_5.md and model_6.md).
-     - model row and rows model_check_c, model_check_g, every corner
-       (signoff)
+     - EKV's charge relation for each pair device (q from 2q + ln q, U_T
+       from the temperature, the slope n and the body factor nb apart), its
+       charges the Ward-Dutton partition of the same q, fitted over every
+       sweep point with weights fixed from the swing's dwell before any judged
+       run; the loss as series resistance behind its capacitances, read at
+       4.9 and 6.2 GHz as (G_pp - G_pn)/2; the drain charge fitted at three
+       gate levels; the block check with the S2 ends driven in quadrature.
+       The row is met at tt (0.301 %) and slow (0.287 %) with errors of both
+       signs and missed at fast (0.603 %), out of reach after attempts 5 to 7
+       (runs/attempts/model_7.md, pending). The block check holds G within
+       0.83 % and misses C (0.36 to 1.54 % against 0.3, pending).
+     - model row, model_tt and rows model_check_c, model_check_g, every
+       corner (signoff)
    * - DR20
      - The model's phase-error map read a 1 % tank step 18 % low against the
        transistors (2.35 against 2.87 deg).

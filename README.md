@@ -254,39 +254,55 @@ both pending) and SIGNOFF PASS for `tobquad_core`, `tobquad_buf` and
 and the band pin, built by OpenVAF (`make model`, into `build/model/`) and
 loaded through `spice.osdi`. Per tank it holds:
 
-- each pair device's current, a charge-based law in its terminal voltages
-  against vss, odd in vds, with the body effect, barrier lowering, mobility and
-  velocity saturation and channel-length modulation;
-- its gate, drain and source charges (a Ward-Dutton channel charge and the
-  overlaps with their voltage slope);
+- each pair device's current, EKV's charge-based law in its terminal voltages
+  against vss: the normalised inversion charges at the source and drain ends
+  solve (vg - vt0 + dibl - nb vx) / n = U_T (2q + ln q), with U_T from the
+  temperature, and the current is I_spec [(qf^2 + qf) - (qr^2 + qr)], odd in
+  vds, with the gate slope n and the body factor nb apart, saturating barrier
+  lowering, velocity saturation, mobility and channel-length modulation;
+- its gate, drain and source charges, the Ward-Dutton partition of the same
+  qf and qr, and the overlaps with their voltage slope;
 - the drain node's varactor channels, whose charge returns through vtune, and
   the rest of the node, which returns to vss, as tanh steps in vd - vtune and
   in vd, and vtune's own remaining capacitance;
-- the fixed MIM, the bank with its series loss switched by the band pin (band =
-  0, bank on), a tank loss quadratic in vtune for each band, the S2 rsil and
-  MIM, and the tail as a current sink with its node capacitance.
+- the tank's loss as series resistance behind the capacitance it belongs to
+  (the varactors', a quadratic in vtune, the rest of the drain node's, and the
+  bank's across the tank and to ground), so that it rises as the square of
+  frequency as on the transistors;
+- the fixed MIM, the bank switched by the band pin (band = 0, bank on), the S2
+  rsil and MIM, and the tail as a current sink with its node capacitance.
 
 The model bench (`python3 -m model.bench`, a command bench) fits it at the
 run's corner from the extracted core held on voltage sources: DC sweeps for
-the source level, the tail and the pair's current over vgs and vds, and
-5.3 GHz `.ac` sweeps of the pair's terminal charges over a vgs-vds grid, of
-each node at the operating point in both bands, and of the drain and vtune
-over vd (-0.6 to +0.6 V about vdd) at five vtune in both bands. The current
-law is fitted over a window fixed from the swing: vgs within 0.3 V of the
-operating point and within 0.2 V of the line that the cross-coupled gates
-trace, every vds from 0.02 V and currents up to twice the tail's. A block
-check then drives the held core's drains and gates with sinusoids at three
+the source level, the tail and the pair's current (vgs 0 to 1 V, with levels
+every 25 mV within 0.35 V of the operating point, vds 0.02 to 1.1 V), 5.3 GHz
+`.ac` sweeps of the pair's terminal charges over a vgs-vds grid and of each
+node at the operating point in both bands, and `.ac` sweeps of the drain over
+vd (-0.6 to +0.6 V about vdd) at five vtune in both bands, three gate levels
+and 4.9, 5.55 and 6.2 GHz, from which the loss is read as (G_pp - G_pn)/2.
+The law is fitted over every sweep point, each weighted by the time the
+oscillating device dwells near it (gate 0.68 of the drain in antiphase,
+source 0.30 of it 80 deg ahead, drain amplitude 0.2 to 0.4 V, and a floor),
+ratios read from transistor transients at points the row does not judge. The
+bench prints the law's rms over the swing and its gm, gds and gmb against the
+held device's operating point, which the fit does not use. A block check then
+drives the held core's drains, gates and S2 ends with sinusoids at three
 points away from the judged ones, on the transistors and on the model, and
 prints the drain's capacitance and conductance errors (check_c_pct,
 check_g_pct). Last, the bench runs the model top (`cells/tobquad.spice` with
 the core instance replaced) and the transistor top at vtune 0.1, 0.6 and 1.1 V
 in each range and prints freq_err_pct, the largest of the six frequency
-errors. One corner takes about 600 to 700 s of CPU (`cpu_s`).
+errors. Its runs go three at a time, each ngspice on one thread; one corner
+takes 780 to 1,010 s of CPU (`cpu_s`).
 
-The block check is met at every corner, and the row is not: the model runs
-0.5 to 0.7 % low at the top of the high range, with its capacitance 0.5 to
-0.8 % high under the transistors' own waveforms and its swing 2 to 4 % high
-(`runs/attempts/`, `signoff/pending`).
+The row is met at tt (0.301 %) and slow (0.287 %) with errors of both signs,
+and missed at fast (0.603 %, the top of the high range, every error there
+negative). The block check's conductance row is met at every corner and its
+capacitance row at none (0.36 to 1.54 % against 0.3). Seven attempts are
+recorded in `runs/attempts/`; the last three, since the review, leave the
+fast corner out of reach for this model, and the row stays open in
+`signoff/pending` with its best figure. The band-swap fault is judged on
+model_tt, a project row that holds the model to 0.5 % at tt alone.
 
 `make model-map` (outside CI) fits the model at tt, tunes it to the edges and
 centre of each band and maps phase error and image rejection against a

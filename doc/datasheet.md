@@ -241,18 +241,17 @@ and each dot marks t90 of the latest trace.
 
 We ran the mismatch bench at tt with its 30 fixed-seed samples (`signoff sim
 signoff/tobquad.toml mismatch --corner tt --samples 30 -j 3`, a step of `make
-plots`, run on 2026-12-23) and measured each sample with the bench's own code.
+plots`, run on 2026-12-24) and measured each sample with the bench's own code.
 The error is the worst of the four adjacent pairs at the buffer outputs, near
 5.25 GHz (vtune 0.788 V). The samples are listed in
 `runs/mismatch_samples.md`.
 
 | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Specification |
 |---|---|---|---|---|---|
-| 30 | +0.035 deg | 0.242 deg | -0.691 deg | +0.761 deg | within +/-4 deg (stretch +/-2 deg) |
+| 30 | +0.048 deg | 0.226 deg | -0.631 deg | +0.728 deg | within +/-4 deg (stretch +/-2 deg) |
 
-Sigma is the sample standard deviation, as in the record run, whose worst
-figure (+0.761 deg) these samples reproduce. Every sample has I leading Q, by
-89.56 to 90.47 deg.
+Sigma is the sample standard deviation, as in the CI run, whose figures these
+samples reproduce. Every sample has I leading Q, by 89.60 to 90.39 deg.
 
 ![Quadrature error of the mismatch samples](plots/quadrature.png)
 
@@ -283,17 +282,19 @@ the schematic is no guide to coverage.
 transformers, buffers and bias (see the README for its equations and its
 fit). The model bench fits it to the extracted core at each corner and
 compares frequencies at vtune 0.1, 0.6 and 1.1 V in each range
-(`signoff sim signoff/tobquad.toml model --corner tt,slow,fast`, run on
-2026-12-23, recorded in `runs/attempts/model_4.md`).
+(`signoff sim signoff/tobquad.toml model --corner tt,slow,fast -j 3`, run on
+2026-12-24, recorded in `runs/attempts/model_7.md`).
 
-| Corner | Largest frequency error | Point | Specification |
-|---|---|---|---|
-| tt | 0.419 % | high range, 1.1 V | at most 0.5 % |
-| slow | 0.393 % | high range, 0.6 V | at most 0.5 % |
-| fast | 0.765 %, missed | high range, 1.1 V | at most 0.5 % |
+| Corner | Largest frequency error | Errors | Swing, model / transistors | Specification |
+|---|---|---|---|---|
+| tt | 0.301 % | -0.30 to +0.07 % | 0.970 to 1.010 | at most 0.5 % |
+| slow | 0.287 % | -0.11 to +0.29 % | 0.969 to 1.011 | at most 0.5 % |
+| fast | 0.603 %, missed | -0.60 to -0.17 % | 0.992 to 1.019 | at most 0.5 % |
 
-Every error is negative (the model runs low). The model's swing is 4 to 9 %
-above the transistors', which at the top of tuning moves the frequency most.
+The worst point at fast is the top of the high range (vtune 1.1 V), where the
+model's swing runs 1.9 % high and reaches the varactors' inversion. We judge
+that corner out of reach for this model after three recorded attempts (the
+analysis is in `runs/attempts/model_7.md`), and the row stays open.
 
 We mapped the quadrature error at the buffer outputs (lo0 against lo90) on the
 model at tt against a capacitance step across tank Q and the S2 winding's
