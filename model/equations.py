@@ -15,10 +15,6 @@ def softplus(x):
     return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
 
 
-def lncosh(x):
-    return np.abs(x) + np.log1p(np.exp(-2 * np.abs(x))) - np.log(2)
-
-
 def smooth_abs(x, width=1e-3):
     return np.sqrt(x * x + width * width)
 
@@ -134,32 +130,3 @@ def drain_basis(vd, vt, p):
 
 def varactor_coefficients(p):
     return np.array([p["cv0"]] + [p[f"a{k}"] for k in range(U_STEPS)])
-
-
-def drain_coefficients(p):
-    return np.array([p["cd0"], p["cd1"]] + [p[f"b{k}"] for k in range(U_STEPS)]
-                    + [p[f"e{k}"] for k in range(VD_STEPS)])
-
-
-def drain_capacitance(vd, vt, p):
-    """The drain's own capacitance with vtune held: both parts."""
-    vd, vt = np.atleast_1d(vd), np.atleast_1d(vt)
-    return (varactor_basis(vd, vt, p) @ varactor_coefficients(p)
-            + drain_basis(vd, vt, p) @ drain_coefficients(p))
-
-
-def varactor_resistance(vt, p):
-    """Series resistance of one drain's varactors, against vtune."""
-    return np.maximum(p["rv0"] + p["rv1"] * vt + p["rv2"] * vt * vt, 1e-3)
-
-
-def loss_slopes(vd, vt, band, p):
-    """Conductance over omega squared of a drain node's series branches, to vss and
-    across the tank: each branch gives (omega C)^2 R while omega R C stays small."""
-    vd, vt, band = np.atleast_1d(vd), np.atleast_1d(vt), np.atleast_1d(band)
-    on = (band == 0).astype(float)
-    varactor = varactor_basis(vd, vt, p) @ varactor_coefficients(p)
-    ground = (varactor ** 2 * varactor_resistance(vt, p) + p["cd0"] ** 2 * p["rloss"]
-              + on * p["cbank_gnd"] ** 2 * p["rbank_gnd"])
-    across = on * p["cbank_on"] ** 2 * p["rbank_on"]
-    return ground, across

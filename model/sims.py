@@ -350,11 +350,6 @@ def check_point(folder, env, vs, name, core, point):
     return admittance.real, admittance.imag / (2 * np.pi * CHECK_HZ)
 
 
-def block_check(folder, env, vs, name, core):
-    """Large-signal G and C of drain di_p at each check point."""
-    return [check_point(folder, env, vs, name, core, point) for point in CHECK_POINTS]
-
-
 CORE_LINE = ("Xc di_p di_n dq_p dq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n ti tq nb_core en"
              " vtune sw swb 0 tobquad_core")
 
