@@ -264,8 +264,9 @@ on the extracted cells.
      - serious
      - The model of DR19; the map's transistor check now runs a 1 % step at
        each band's centre and holds the model to 10 % of the transistors'.
-       At tt the model reads 2.79 against 2.72 deg at 5.25 GHz (+2.6 %) and
-       3.39 against 3.19 deg at 5.7875 GHz (+6.0 %).
+       With the model of attempt 7 at tt it reads 2.610 against 2.730 deg
+       at 5.25 GHz (-4.4 %) and 3.187 against 3.213 deg at 5.7875 GHz
+       (-0.8 %).
      - make model-map (runs/model_map.md)
    * - DR21
      - quad ran the tt vtunes at every corner, off-band at slow and fast.

@@ -88,10 +88,10 @@ faults, each a patch in `tests/faults/` applied to a copy:
 
 - `s2_in_phase` joins S2_Q to pair I's sources in phase. The VCOs then lock
   in phase (lead -0.003 to 0.055 deg at the band centres in the CI run's
-  patched copy), and signoff sees the row order_tune fail at both ends of
-  tuning. It is aimed at the tune bench, four fixed runs a corner, because
-  quad's band-centre search wanders for up to twelve runs once I and Q lock in
-  phase.
+  patched copy), and signoff sees the function_tt row fail. The fault is
+  judged at tt alone: once I and Q lock in phase, quad's band-centre search
+  wanders for up to twelve runs, and a start from a small kick in the tune and
+  order benches has not settled by the end of their records.
 - `band_swapped` swaps sw and swb inside the bias, so the transistors run in
   the other range while the model follows the band pin. On the earlier circuit
   a patched copy's model bench at tt read 7.94 %. signoff cannot judge it
@@ -308,8 +308,10 @@ model_tt, a project row that holds the model to 0.5 % at tt alone.
 centre of each band and maps phase error and image rejection against a
 capacitance step on tank Q (0 to 2 %) and the S2 winding's voltage ratio (0.5
 to 1.5 times); a 1 % step at each band's centre also runs on the transistors,
-and the model's change must lie within 10 % of theirs. The table is in
-`runs/model_map.md` and the plot in `doc/plots/model_map.png`.
+and the model's change must lie within 10 % of theirs. With the model of
+attempt 7 it reads 4.4 % low at 5.25 GHz and 0.8 % low at 5.7875 GHz (run on
+2026-12-24). The table is in `runs/model_map.md` and the plot in
+`doc/plots/model_map.png`.
 
 ## Benches
 
