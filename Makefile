@@ -13,12 +13,20 @@ export PDK
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-# Main job: both ranges at mid tuning, typical corner
-quad:
+# Every run simulates the drawn cells' extraction and loads the compiled model.
+# A missing GDS is drawn first; make layout redraws them all.
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+RUN_INPUTS := build/model/tobquad_core.osdi | $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): build/layout/%.gds:
+	$(MAKE) --no-print-directory layout-$*
+
+# Main job: both ranges at their band centres, typical corner
+quad: $(RUN_INPUTS)
 	signoff sim $(CONFIG) quad --corner tt
 
 # One bench at one corner while designing, e.g. make sim BENCH=tune CORNER=slow
-sim:
+sim: $(RUN_INPUTS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration in signoff/, as CI runs it
@@ -28,7 +36,7 @@ signoff:
 	done
 
 # Block benches outside sign-off, at typical unless CORNER is given
-blocks:
+blocks: $(RUN_INPUTS)
 	@for bench in buf buf_op bias; do \
 	  case $$bench in buf_op) options="--schematic" ;; *) options="" ;; esac; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CORNER) $$options --out build/blocks/$$bench || exit 1; \
@@ -43,7 +51,7 @@ build/model/tobquad_core.osdi: model/tobquad_core.va
 
 # The model's phase-error and image-rejection map at tt, outside CI; the table,
 # misses included, goes to runs/model_map.md and the plot to doc/plots/
-model-map: model
+model-map: $(RUN_INPUTS)
 	signoff sim benches/map.toml map --corner tt --out build/map
 	python3 -m model.map --report build/map/spec/map/tt runs/model_map.md \
 	  doc/plots/model_map.png
@@ -90,7 +98,7 @@ CROSSINGS := $(foreach corner,$(HOT_COLD),$(corner):tune) \
   $(foreach corner,$(HOT_COLD),$(corner):mismatch)
 SIM_OPTIONS :=
 CROSSINGS_JOBS := 1
-crossings:
+crossings: $(RUN_INPUTS)
 	@rm -f build/crossings/*.out build/crossings/*.status
 	@printf '%s\n' $(CROSSINGS) | xargs -P $(CROSSINGS_JOBS) -I{} tools/crossing.sh {} $(SIM_OPTIONS)
 	@$(MAKE) --no-print-directory crossings-report
@@ -113,7 +121,7 @@ crossings-report:
 # tt and slow, thirty mismatch samples at tt, and the buffer and bias layouts.
 # The runs go to PLOTS_OUT; plots-only redraws from them. SIM_OPTIONS is passed on.
 PLOTS_OUT := build/plots
-plots:
+plots: $(RUN_INPUTS)
 	signoff sim benches/plots.toml sweep --corner tt,slow,fast -j 3 $(SIM_OPTIONS) \
 	  --out $(PLOTS_OUT)/sweep
 	signoff sim benches/plots.toml sweep --corner tt --schematic $(SIM_OPTIONS) \

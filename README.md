@@ -143,8 +143,11 @@ The main job runs each range at the vtune of its band centre (5.25 and
 5.79 GHz at tt) with the drawn cells extracted and prints frequency, lead of I over
 Q, swing, tail currents and supply current:
 
-    make layout
     make quad
+
+It first compiles the model, which the configuration loads, and draws any
+cell whose GDS is missing; `make layout` redraws all three after a layout
+change.
 
 The measurement code's tests:
 
