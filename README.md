@@ -30,8 +30,8 @@ mixer.
 
 ## Results
 
-All figures below come from one whole CI run, `.ci/run` in a fresh clone on
-2026-12-24, whose table of `signoff run signoff/tobquad.toml` is kept in
+All figures below come from one whole CI run, `.ci/run` in a fresh clone of
+6e93048 on 2026-12-24, whose table of `signoff run signoff/tobquad.toml` is kept in
 `runs/tobquad_signoff.md`. Every bench of that run simulated the drawn core,
 buffers and bias as extracted (`make layout`, Magic's capacitance extraction,
 one transistor instance a finger, pre_layout = 0) inside the schematic top,
@@ -57,10 +57,13 @@ in the same top. The datasheet is `doc/datasheet.md`. Corners: tt (27 C,
 | power, supply current | at most 20 mA | 13.66 mA | tt | extracted |
 | phase_noise, Leeson and bias parts at 1 MHz | at most -105 dBc/Hz | -108.70 dBc/Hz | slow | extracted (estimate) |
 | phase_noise_stretch | at most -112 dBc/Hz | -108.70 dBc/Hz, missed | slow | extracted (estimate) |
-| model, frequency against transistors, six points | at most 0.5 % | 0.688 %, missed (tt 0.604 %, slow 0.519 %) | fast | model against extracted, pending |
-| model_check_c, model_check_g (project), block check | 1 % and 5 % | 0.28 % and 4.58 % | tt, slow | model against extracted |
+| model, frequency against transistors, six points | at most 0.5 % | 0.603 %, missed (tt 0.301 %, slow 0.287 %) | fast | model against extracted, pending |
+| model_tt (project), the model row at tt | at most 0.5 % | 0.301 % | tt | model against extracted |
+| model_check_c (project), block check capacitance | at most 0.3 % | 1.54 %, missed (0.36 to 1.54 %) | slow | model against extracted, pending |
+| model_check_g (project), block check conductance | at most 2 % | 0.83 % | tt | model against extracted |
 | mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.60 to 90.39 deg | tt | extracted |
-| order (project), wrong-sense starts and restarts | 86 to 94 deg | 90.03 deg | slow | extracted |
+| order (project), wrong-sense starts and enable | 86 to 94 deg | 90.03 deg | slow | extracted |
+| order_change (project), band changes and en restart | 86 to 94 deg | 90.02 deg | slow | extracted |
 | order_tune (project), both ends of tuning | 86 to 94 deg | 90.02 deg | fast | extracted |
 | quad_centre (project), quad against its band centre | at most 20 MHz | 2.75 MHz | tt | extracted |
 | device_voltage (project), largest terminal pair | at most 1.6 V | 1.552 V | fast | extracted |
@@ -87,16 +90,16 @@ core's configuration, as it must. `signoff/tobquad.toml` holds the two circuit
 faults, each a patch in `tests/faults/` applied to a copy:
 
 - `s2_in_phase` joins S2_Q to pair I's sources in phase. The VCOs then lock
-  in phase (lead -0.003 to 0.055 deg at the band centres in the CI run's
+  in phase (lead -0.003 to 0.011 deg at the band centres in the CI run's
   patched copy), and signoff sees the function_tt row fail. The fault is
   judged at tt alone: once I and Q lock in phase, quad's band-centre search
   wanders for up to twelve runs, and a start from a small kick in the tune and
   order benches has not settled by the end of their records.
 - `band_swapped` swaps sw and swb inside the bias, so the transistors run in
-  the other range while the model follows the band pin. On the earlier circuit
-  a patched copy's model bench at tt read 7.94 %. signoff cannot judge it
-  while the model row misses without the fault, so it stays in
-  `signoff/pending`.
+  the other range while the model follows the band pin. In the CI run's
+  patched copy the model reads 8.19 % at tt, and signoff sees model_tt fail.
+  The fault is judged on that row because the model row itself misses at fast
+  without it.
 
 The core's plot is `doc/plots/tobquad_core_layout.png` (`make layout-plot`).
 
@@ -243,13 +246,23 @@ The extracted netlists hold 256 transistor instances in the core (32 of them
 dummies), 42 in each buffer and 85 in the bias cell, 509 in the whole circuit.
 One 30 ns transient of the whole circuit takes 110 s of user CPU at tt on one
 thread while other runs shared the machine, over the plan's 60 s budget (see
-`signoff/pending`). One whole CI run, `.ci/run` in a fresh clone of ffccb5f
-with an empty HOME on 2026-12-24, took 48 min 16 s of wall time on this
-8-core machine (15,738 s of user CPU), with no other run beside it: 68 tests
-passed, SIGNOFF OPEN for `tobquad` (the model row and the band-swap fault,
-both pending) and SIGNOFF PASS for `tobquad_core`, `tobquad_buf` and
-`tobquad_bias`. In it the `tobquad` spec check took 1,648 s and its faults
-854 s. Only README and review text was committed after that clone.
+`signoff/pending`).
+
+One whole CI run, `.ci/run` in a fresh clone of 6e93048 with an empty HOME on
+2026-12-24, took 41 min 29 s of wall time on this 8-core machine (12,986 s of
+user CPU), with no other run beside it. 73 tests passed, `tobquad` ended
+SIGNOFF OPEN (the model row at fast and the block check's capacitance row,
+both pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended
+SIGNOFF PASS. The four configurations ran side by side, and the `tobquad` spec
+check took 1,642 s and its faults 829 s. That is over the 30 minutes asked of
+CI, so it is listed in `signoff/pending`. The run before the CI-time changes
+took 48 min 16 s and 15,738 s. These changes were fewer search runs (each band
+search starts from its corner's vtune), the S2 fault at tt alone, the order
+cases over two benches, the model bench's runs three at a time and the
+configurations side by side. A 4 ps step in place of 2 ps moved the frequency
+by 0.18 to 0.40 %, so every transient keeps its 2 ps step
+(`doc/notes/time-step.md`). Only the Makefile's run targets and README,
+datasheet and review text were committed after that clone.
 
 ## Model
 

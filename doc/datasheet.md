@@ -74,7 +74,7 @@ tank I. Offsets are untrimmed. Results are given at three corners:
 
 The figures below come from three sets of runs, and each table names its set:
 
-- The CI run is `.ci/run` in a fresh clone of ffccb5f on 2026-12-24, whose
+- The CI run is `.ci/run` in a fresh clone of 6e93048 on 2026-12-24, whose
   `signoff run signoff/tobquad.toml` table is kept in `runs/tobquad_signoff.md`.
 - The crossings are `make crossings` on 2026-12-24. Their output is kept in
   `runs/crossings.md`.
@@ -120,7 +120,8 @@ The same run holds the project's own rows:
 
 | Figure | Limit | Result | Corner |
 |---|---|---|---|
-| I leads Q after wrong-sense starts, both band changes, an en restart and a wrong-sense enable | 86 to 94 deg | 90.02 to 90.03 deg | every corner |
+| I leads Q after a full-swing wrong-sense start in each range and a wrong-sense enable | 86 to 94 deg | 90.02 to 90.03 deg | every corner |
+| I leads Q after both band changes and an en restart | 86 to 94 deg | 90.02 deg | every corner |
 | I leads Q at both ends of tuning in both ranges | 86 to 94 deg | 90.02 deg | fast (worst) |
 | I leads Q in every one of the 30 mismatch samples | 86 to 94 deg | 89.60 to 90.39 deg | tt |
 | quad's frequency against its band centre | at most 20 MHz | 0.20 to 2.75 MHz | every corner |
@@ -224,11 +225,10 @@ down through the bias filter. MOS-capacitor dummies of the tails' own fingers,
 driven from the inverted enable, give that charge back at the same edge
 (`doc/notes/enable-kick.md`, `doc/notes/buffer-enable-starved.md`). The
 largest terminal-pair voltage from en on is 1.508 V (fast), within the 1.6 V
-row. With en low the circuit draws 0.603 mA from the supply at tt, in both ranges
-(the bench's idd_off_ma, `signoff sim signoff/tobquad.toml startup --corner
-tt`, run on 2026-12-24, a run outside CI). That is the 100 uA reference and
-the bias cell's mirrors and filters, which stay biased so that the tails come
-back at their steady current.
+row. With en low the circuit draws 0.603 mA from the supply at tt, 0.589 mA
+at slow and 0.618 mA at fast (the bench's idd_off_ma in the CI run). That is
+the 100 uA reference and the bias cell's mirrors and filters, which stay
+biased so that the tails come back at their steady current.
 
 ![Start-up envelopes of the tanks and the outputs](plots/startup.png)
 
@@ -283,7 +283,8 @@ transformers, buffers and bias (see the README for its equations and its
 fit). The model bench fits it to the extracted core at each corner and
 compares frequencies at vtune 0.1, 0.6 and 1.1 V in each range
 (`signoff sim signoff/tobquad.toml model --corner tt,slow,fast -j 3`, run on
-2026-12-24, recorded in `runs/attempts/model_7.md`).
+2026-12-24, recorded in `runs/attempts/model_7.md`). The CI run refitted the
+model and read the same three figures.
 
 | Corner | Largest frequency error | Errors | Swing, model / transistors | Specification |
 |---|---|---|---|---|
@@ -364,13 +365,10 @@ Neither target is part of CI.
 
 ## Not run
 
-- The model row's figures come from the model bench run named in its
-  section, made before the CI run on the same commit's model. The map ran at
-  tt only.
+- The map ran at tt only.
 - The tuning sweep ran at tt, slow and fast only, not at the crossings. The
   crossings give the two ends of tuning alone.
 - The start-up plot covers tt and slow, and the mismatch samples tt alone.
-  The supply current with en low was read at tt only.
 - The crossings ran before the order cases were split over two benches; the
   order_change bench has not run at the crossings.
 - No schematic result other than the tuning sweep is given. The CI run's
