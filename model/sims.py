@@ -247,7 +247,8 @@ def drain_sweep(folder, env, vs):
                     body += [f"alter vdip dc {vdd + dv:.4f}", "alter @vdip[acmag]=1",
                              f"ac lin 3 {low} {high}"]
                     names = []
-                    # ngspice's lin 2 gives one point: three, the middle one a check
+                    # ngspice's lin 2 gives one point, so three are run; the fit reads
+                    # the two ends and the middle one is kept in the log
                     for k, source in enumerate(readings):
                         for j in range(3):
                             body.append(f"let c{k}{j} = -imag(i({source})[{j}])"
