@@ -346,7 +346,7 @@ kOhm, and each output carries 60 fF of cap_cmim per side.
 | startup | in each range at vtune 0.1 V, an en-high run (25 ns) for the steady swing and frequency, then en rising at 0.5 ns (30 ns) | idd_off_ma (supply before en rises), t90_ns (tanks, then outputs), lead_deg, env_err_pct, freq_err_pct, tail_err_pct, vpeak_v, vds_peak_v |
 | drive | secant search on vtune for 5.85 GHz in the high range, from its vtune at slow | swing_mvpp, f_ghz |
 | pnoise | search for 5.25 GHz from its vtune at slow; pushing from iref at 90 and 110 uA; the open-loop copy's own vtune searched until it resonates at the carrier, then `.ac` and `.noise` there; `.noise` of the tail gates against iref | pn_1mhz_dbc (Leeson and bias parts summed), pn_leeson_dbc, pn_bias_dbc, pushing_mhz_per_ua, bias_noise_pa_rthz, f_open_ghz, ql, rp_ohm, noise_factor, amp_v |
-| model (command) | fit of the model at the corner, the block check, then six transients on each top | freq_err_pct, check_c_pct, check_g_pct, f_transistors_*, f_model_*, err_*, swing_ratio_*, fit_*, cpu_s |
+| model (command) | fit of the model at the corner, the block check, then six transients on each top, three runs at a time | freq_err_pct, check_c_pct, check_g_pct, f_transistors_*, f_model_*, err_*, swing_ratio_*, fit_*, op_* and law_* (gm, gds, gmb), cpu_s |
 
 t90 runs from en's 50 % point to the first half cycle at 90 % of the en-high
 run's settled swing, for the later of the two tanks and separately for the
