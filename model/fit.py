@@ -7,7 +7,7 @@ import numpy as np
 from meas.errors import MeasError
 from model.equations import (U_STEPS, VD_STEPS, charge_jacobian, drain_basis, pair_current,
                              varactor_basis, varactor_coefficients)
-from model.sims import LOSS_HZ, VTUNE_SWEEP
+from model.sims import LOSS_HZ, PAIR_FINE_STEP, VTUNE_SWEEP
 
 # Index of each node in the operating-point matrices
 DP, DN, GP, GN, XP, XN = range(6)
@@ -120,7 +120,7 @@ def current_points(curves, vs, vdd, levels, pair):
     vd += [vdd] * len(levels)
     vsource += list(levels)
     current += list(np.asarray(pair) / 2)
-    band += [SOURCE_STEP_WEIGHT * 0.025] * len(levels)
+    band += [SOURCE_STEP_WEIGHT * PAIR_FINE_STEP] * len(levels)
     vg, vd, vsource, current, band = (np.array(column, dtype=float)
                                       for column in (vg, vd, vsource, current, band))
     swing = swing_density(vg - vsource, vd - vsource, vgs0, vgs0)

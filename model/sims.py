@@ -125,7 +125,8 @@ def tail_sweep(folder, env, vs):
 
 
 # Finer gate levels about the operating point, where the gates swing
-PAIR_FINE = np.round(np.arange(-0.35, 0.351, 0.025), 3)
+PAIR_FINE_STEP = 0.025
+PAIR_FINE = np.round(np.arange(-0.35, 0.351, PAIR_FINE_STEP), 3)
 SMALL_SIGNAL_HZ = 1e6
 
 
@@ -247,8 +248,8 @@ def drain_sweep(folder, env, vs):
                     body += [f"alter vdip dc {vdd + dv:.4f}", "alter @vdip[acmag]=1",
                              f"ac lin 3 {low} {high}"]
                     names = []
-                    # ngspice's lin 2 gives one point, so three are run; the fit reads
-                    # the two ends and the middle one is kept in the log
+                    # ngspice's lin 2 gives one point, so three are run; the loss is read
+                    # from the two ends, the capacitance from all three
                     for k, source in enumerate(readings):
                         for j in range(3):
                             body.append(f"let c{k}{j} = -imag(i({source})[{j}])"
@@ -279,9 +280,6 @@ class DrainSweep:
             base = 4 + 6 * k
             setattr(self, f"c_{reading}", rows[:, [base, base + 2, base + 4]])
             setattr(self, f"g_{reading}", rows[:, [base + 1, base + 3, base + 5]])
-
-    def pick(self, mask):
-        return DrainSweep(self.rows[mask])
 
 
 # BLOCK CHECK
