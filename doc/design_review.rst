@@ -7,7 +7,7 @@ reading, and were checked against the first transistor-level circuit. After
 that circuit landed, the plan for layout and model was reviewed again (DR10 to
 DR14), partly from the landed circuit's operating point. A third round read the
 drawn and extracted circuit, the model and the waveforms of a CI run (DR15 to
-DR22). Each case is listed with the fix we made and the test or run that covers
+DR22), and W1 came from reading a later CI run's waveforms. Each case is listed with the fix we made and the test or run that covers
 it.
 
 A run named "signoff" is ``signoff run signoff/tobquad.toml``, which simulates
@@ -288,3 +288,14 @@ on the extracted cells.
        run as two benches so that their runs share the machine.
      - order and order_change benches, three cases each, every corner
        (signoff)
+   * - W1
+     - Read from the CI run's waveforms (6e93048): at mid-tuning the
+       frequency still falls at the end of every record (about 0.06 % per
+       3 ns at 20 to 25 ns), because vtune, fed through 10 kOhm, returns from
+       the varactors' start-up charge with about 12 ns.
+     - minor
+     - None yet: longer records would cost CI time, and moving the loop
+       filter's capacitor onto the pin would change the plan's bench
+       impedance. quad's and pnoise's carriers would settle 0.2 to 0.4 %
+       lower (doc/notes/vtune-recovery.md).
+     - signoff/pending (vtune_recovery)
