@@ -376,3 +376,7 @@ Neither target is part of CI.
 - Extraction is capacitance only. The routes between the cells carry
   estimated inductance and resistance, and no run here includes the wiring
   resistance inside the drawn cells.
+- Frequencies at mid-tuning (quad's band centres, drive's 5.85 GHz and the
+  phase-noise carrier) are read at the end of their records, while vtune is
+  still returning from the varactors' start-up charge through the benches'
+  10 kOhm. They would settle 0.2 to 0.4 % lower (`doc/notes/vtune-recovery.md`).
