@@ -248,21 +248,21 @@ One 30 ns transient of the whole circuit takes 110 s of user CPU at tt on one
 thread while other runs shared the machine, over the plan's 60 s budget (see
 `signoff/pending`).
 
-One whole CI run, `.ci/run` in a fresh clone of 6e93048 with an empty HOME on
-2026-12-24, took 41 min 29 s of wall time on this 8-core machine (12,986 s of
-user CPU), with no other run beside it. 73 tests passed, `tobquad` ended
-SIGNOFF OPEN (the model row at fast and the block check's capacitance row,
-both pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended
+The last whole CI run, `.ci/run` in a fresh clone of 8b01267 with an empty
+HOME on 2026-12-24, took 39 min 5 s of wall time on this 8-core machine
+(11,799 s of user CPU), with no other run beside it. 73 tests passed, `tobquad`
+ended SIGNOFF OPEN (the model row at fast and the block check's capacitance
+row, both pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended
 SIGNOFF PASS. The four configurations ran side by side, and the `tobquad` spec
-check took 1,642 s and its faults 829 s. That is over the 30 minutes asked of
-CI, so it is listed in `signoff/pending`. The run before the CI-time changes
-took 48 min 16 s and 15,738 s. These changes were fewer search runs (each band
-search starts from its corner's vtune), the S2 fault at tt alone, the order
-cases over two benches, the model bench's runs three at a time and the
-configurations side by side. A 4 ps step in place of 2 ps moved the frequency
-by 0.18 to 0.40 %, so every transient keeps its 2 ps step
-(`doc/notes/time-step.md`). Only the Makefile's run targets and README,
-datasheet and review text were committed after that clone.
+check took 1,460 s and its faults 869 s. Its table is the same, figure for
+figure, as that of the run of 6e93048 (41 min 29 s, 12,986 s) whose figures
+are quoted above. That is over the 30 minutes asked of CI, so it is listed in
+`signoff/pending`. The run before the CI-time changes took 48 min 16 s and
+15,738 s. These changes were fewer search runs (each band search starts from
+its corner's vtune), the S2 fault at tt alone, the order cases over two
+benches, the model bench's runs three at a time and the configurations side
+by side. A 4 ps step in place of 2 ps moved the frequency by 0.18 to 0.40 %,
+so every transient keeps its 2 ps step (`doc/notes/time-step.md`).
 
 ## Model
 
