@@ -6,7 +6,7 @@ PDK := ihp-sg13g2
 LAYOUT_CELLS := tobquad_core tobquad_buf tobquad_bias
 export PDK
 
-.PHONY: test quad sim signoff blocks record crossings crossings-report clean layout layout-plot model model-map plots plots-only \
+.PHONY: test quad sim signoff blocks record crossings crossings-report clean layout layout-plot model model-map step-check plots plots-only \
   $(addprefix layout-,$(LAYOUT_CELLS))
 
 # Measurement code against signals with known answers
@@ -48,6 +48,13 @@ model: build/model/tobquad_core.osdi
 build/model/tobquad_core.osdi: model/tobquad_core.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# The time step's check at tt, outside CI: the same records with the benches'
+# former gear at 2 ps, their trapezoidal at 4 ps, and trapezoidal at 2 and 1 ps.
+# Its figures are read in runs/time_step.md
+step-check: $(RUN_INPUTS)
+	signoff sim benches/step.toml step --corner tt --out build/step
+	cat build/step/spec/step/tt/post.log
 
 # The model's phase-error and image-rejection map at tt, outside CI; the table,
 # misses included, goes to runs/model_map.md and the plot to doc/plots/

@@ -7,7 +7,7 @@ tobquad drive: four buffers at 5.85 GHz into 60 fF per side, high range
 * KICK
 Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +27,7 @@ while step < 7
   let tune_run = tune_now
   alterparam tune_level=$&tune_run
   reset
-  tran 2p 20n 0 2p
+  tran 4p 20n 0 4p
   meas tran edge_a when v(xdut.di_p)=v(xdut.di_n) rise=1 td=15n
   meas tran edge_b when v(xdut.di_p)=v(xdut.di_n) rise=21 td=15n
   let f_run = 20/(edge_b - edge_a)

@@ -7,12 +7,12 @@ tobquad mismatch: quadrature error near 5.25 GHz, one mismatch sample a run
 * KICK
 Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 20n 0 2p
+tran 4p 20n 0 4p
 let lo0 = v(lo0_p)-v(lo0_n)
 let lo90 = v(lo90_p)-v(lo90_n)
 let lo180 = v(lo180_p)-v(lo180_n)

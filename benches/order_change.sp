@@ -14,7 +14,7 @@ Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 Iseed xdut.di_n xdut.di_p pulse(0 {seed_i} {seed_at} 1p 1p 10p)
 Iseedq xdut.dq_n xdut.dq_p pulse(0 {seed_q} {seed_at+quarter} 1p 1p 10p)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -66,7 +66,7 @@ foreach case 3 4 6
   end
 
   reset
-  tran 2p $&stop 0 2p
+  tran 4p $&stop 0 4p
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let lo180 = v(lo180_p)-v(lo180_n)

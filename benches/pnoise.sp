@@ -35,7 +35,7 @@ XOB270 odq_n odq_p olo270_p olo270_n onb_buf oen_sw vdd 0 tobquad_buf
 XOBI irefo band en oen_sw onb_core onb_buf ovg osw oswb vdd 0 tobquad_bias
 Iprobe odi_n odi_p dc 0 ac 1
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,7 +62,7 @@ while step < 7
   let tune_run = tune_now
   alterparam tune_level=$&tune_run
   reset
-  tran 2p 20n 0 2p
+  tran 4p 20n 0 4p
   meas tran edge_a when v(xdut.di_p)=v(xdut.di_n) rise=1 td=15n
   meas tran edge_b when v(xdut.di_p)=v(xdut.di_n) rise=21 td=15n
   let f_run = 20/(edge_b - edge_a)
@@ -103,7 +103,7 @@ wrdata pnoise.txt tank_i
 foreach side lo hi
   reset
   alter @Iref[dc]=$&iref_set
-  tran 2p 20n 0 2p
+  tran 4p 20n 0 4p
   let tank_i = v(xdut.di_p)-v(xdut.di_n)
   let iref = @Iref[dc] + 0*time
   wrdata pnoise_push_{$side}.txt tank_i iref

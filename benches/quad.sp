@@ -16,7 +16,7 @@ Vreplica replica_top 0 {vdd}
 XRreplica replica_top replica_bottom 0 rsil w=1.5u l=31u
 Ireplica replica_bottom 0 1m
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,7 +61,7 @@ foreach level 0 1
   while step < 6
     alterparam tune_level=$&tune_now
     reset
-    tran 2p 25n 0 2p
+    tran 4p 25n 0 4p
     meas tran edge_a when v(xdut.di_p)=v(xdut.di_n) rise=1 td=20n
     meas tran edge_b when v(xdut.di_p)=v(xdut.di_n) rise=21 td=20n
     let f_run = 20/(edge_b - edge_a)

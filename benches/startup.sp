@@ -15,7 +15,7 @@ Vreplica replica_top 0 {vdd}
 XRreplica replica_top replica_bottom 0 rsil w=1.5u l=31u
 Ireplica replica_bottom 0 1m
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,7 +29,7 @@ foreach level 0 1
   alterparam en_start=1
   alterparam kick_at=0
   reset
-  tran 2p 25n 0 2p
+  tran 4p 25n 0 4p
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let lo180 = v(lo180_p)-v(lo180_n)
@@ -46,7 +46,7 @@ foreach level 0 1
   alterparam en_start=0
   alterparam kick_at=0.5n
   reset
-  tran 2p 30n 0 2p
+  tran 4p 30n 0 4p
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let lo180 = v(lo180_p)-v(lo180_n)

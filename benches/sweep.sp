@@ -8,7 +8,7 @@ tobquad sweep: frequency against vtune in both ranges, 0.1 V steps
 * 1 mV differential on tank I: 0.8 fC into 0.8 pF
 Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -19,7 +19,7 @@ foreach level 0 1
   alterparam band_to=$level
   alterparam tune_level=$tune
   reset
-  tran 2p 25n 0 2p
+  tran 4p 25n 0 4p
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let tank_i = v(xdut.di_p)-v(xdut.di_n)

@@ -8,7 +8,7 @@ tobquad tune: both ends of tuning in both ranges
 * 1 mV differential on tank I: 0.8 fC into 0.8 pF
 Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -23,7 +23,7 @@ foreach level 0 1
     set end = lo
   end
   reset
-  tran 2p 25n 0 2p
+  tran 4p 25n 0 4p
   let lo0 = v(lo0_p)-v(lo0_n)
   let lo90 = v(lo90_p)-v(lo90_n)
   let lo180 = v(lo180_p)-v(lo180_n)

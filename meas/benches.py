@@ -271,6 +271,35 @@ def pnoise(folder, env):
             ("f_ghz", carrier / 1e9)]
 
 
+STEP_WAYS = ("gear2", "trap4", "trap2", "trap1")
+STEP_POINTS = ("b0_lo", "b0_mid", "b1_mid", "b1_hi")
+
+
+def step(folder, env):
+    """Frequency and swing of the same record four ways, at four tuning points.
+
+    move_pct: trapezoidal at 4 ps against gear at 2 ps. lag_pct: each way
+    against the step-converged frequency, extrapolated from trapezoidal at 2 and
+    1 ps as f1 + (f1 - f2)/3, since trapezoidal's error goes as the step squared.
+    """
+    figures = []
+    for point in STEP_POINTS:
+        f_ghz, swing = {}, {}
+        for way in STEP_WAYS:
+            table = transient(folder, f"step_{point}_{way}.txt")
+            oscillating(table, ("tank_i", "lo0"))
+            f_ghz[way] = tank_ghz(table)
+            with about(f"{table.path.name}: tank_i"):
+                swing[way] = swing_mvpp(table["time"], table["tank_i"])
+        converged = f_ghz["trap1"] + (f_ghz["trap1"] - f_ghz["trap2"]) / 3
+        figures += [(f"f_{way}_ghz", f_ghz[way]) for way in STEP_WAYS]
+        figures.append(("move_pct", 100 * (f_ghz["trap4"] / f_ghz["gear2"] - 1)))
+        figures.append(("swing_move_pct", 100 * (swing["trap4"] / swing["gear2"] - 1)))
+        figures += [(f"lag_{way}_pct", 100 * (f_ghz[way] / converged - 1))
+                    for way in STEP_WAYS]
+    return figures
+
+
 BENCHES = {
     "quad": quad,
     "tune": tune,
@@ -279,4 +308,5 @@ BENCHES = {
     "startup": startup,
     "drive": drive,
     "pnoise": pnoise,
+    "step": step,
 }

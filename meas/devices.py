@@ -1,8 +1,6 @@
 """Peak terminal voltages of the core devices."""
 
-import numpy as np
-
-from meas.crossings import WINDOW
+from meas.crossings import WINDOW, peak_abs
 
 # drain, gate, source; bulk at 0 V
 PAIR_DEVICES = {
@@ -29,8 +27,8 @@ def device_peaks(columns, window=WINDOW, start=None):
         drain = columns[drain_node][late]
         gate = columns[gate_node][late]
         source = columns[source_node][late]
-        drain_source_peaks.append(np.abs(drain - source).max())
-        terminal_peaks += [np.abs(pair).max() for pair in
+        drain_source_peaks.append(peak_abs(t[late], drain - source))
+        terminal_peaks += [peak_abs(t[late], pair) for pair in
                            (drain - source, gate - source, gate - drain, gate, drain, source,
                             drain - tune)]
     return float(max(terminal_peaks)), float(max(drain_source_peaks))

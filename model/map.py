@@ -52,7 +52,7 @@ def run_point(job):
              f".param band_level={band} band_to={band} band_at=1 tune_level={vtune}",
              ".param en_start=1 en_at=0.1n off_at=1 off_for=2n",
              f".include {sims.ROOT / 'benches' / 'tobquad_pins.inc'}", sims.KICK,
-             sims.control(f"tran 2p {sims.TRANSIENT_NS}n 0 2p\n"
+             sims.control(f"tran 4p {sims.TRANSIENT_NS}n 0 4p\n"
                           "let lo0 = v(lo0_p)-v(lo0_n)\nlet lo90 = v(lo90_p)-v(lo90_n)\n"
                           f"wrdata {name}.txt lo0 lo90")]
     sims.run(folder, name, "\n".join(lines))

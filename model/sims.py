@@ -85,7 +85,7 @@ def fixture(env, vs):
 
 
 def control(body):
-    return "\n".join([".options method=gear reltol=1e-4", ".control", "set num_threads=1",
+    return "\n".join([".options method=trap reltol=1e-4", ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames", body, ".endc", ".end"])
 
 
@@ -378,7 +378,7 @@ def transient(folder, env, name, top, band, vtune):
              f".param band_level={band} band_to={band} band_at=1 tune_level={vtune}",
              ".param en_start=1 en_at=0.1n off_at=1 off_for=2n",
              f".include {ROOT / 'benches' / 'tobquad_pins.inc'}", KICK,
-             control(f"tran 2p {TRANSIENT_NS}n 0 2p\n"
+             control(f"tran 4p {TRANSIENT_NS}n 0 4p\n"
                      "let tank_i = v(xdut.di_p)-v(xdut.di_n)\n"
                      "let tank_q = v(xdut.dq_p)-v(xdut.dq_n)\n"
                      "let di_p = v(xdut.di_p)\nlet gi_p = v(xdut.gi_p)\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.crossings import frequency
+from meas.crossings import frequency, half_cycles, peak_abs
 from meas.errors import MeasError
 from meas.leeson import kelvin, leeson_dbc, noise_factor, tank_resonance
 from meas.phase import lead_deg, pair_errors_deg, quadrature_error_deg, wrap_deg
@@ -396,3 +396,36 @@ def test_mismatch_bench(tmp_path):
     assert (error_name, lead_name) == ("err_deg", "lead_deg")
     assert error == pytest.approx(-3.0, abs=0.1)
     assert lead == pytest.approx(87.0, abs=0.1)
+
+
+def test_peak_at_the_vertex_of_uneven_samples():
+    # uneven steps of 3.5 to 4.5 ps, as the benches' 4 ps step writes them
+    steps = np.random.default_rng(3).uniform(3.5e-12, 4.5e-12, 1000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    v = 0.4 * np.sin(2 * np.pi * 6e9 * t + 0.3)
+    # the largest sample may lie 0.2 % low; the vertex within 1e-4
+    assert 0.4 - np.abs(v).max() < 1e-3 * 0.4
+    assert peak_abs(t, v) == pytest.approx(0.4, rel=1e-4)
+    _, peaks = half_cycles(t, v)
+    assert np.abs(peaks[1:-1]) == pytest.approx(0.4, rel=1e-4)
+
+
+def test_step_bench(tmp_path):
+    # converged 5 GHz; trapezoidal lags 0.16, 0.04 and 0.01 % at 4, 2 and 1 ps
+    t = sample_times(16e-9)
+    ways = {"gear2": 4.992e9, "trap4": 4.992e9, "trap2": 4.998e9, "trap1": 4.9995e9}
+    for point in ("b0_lo", "b0_mid", "b1_mid", "b1_hi"):
+        for way, f_hz in ways.items():
+            wave = 0.4 * np.sin(2 * np.pi * f_hz * t)
+            write_wrdata(tmp_path / f"step_{point}_{way}.txt",
+                         {"time": t, "tank_i": wave, "lo0": wave})
+    result = run_meas("step", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(figures(result.stdout))
+    assert printed["move_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["lag_trap4_pct"] == pytest.approx(-0.16, abs=1e-3)
+    assert printed["lag_trap1_pct"] == pytest.approx(-0.01, abs=1e-3)
+
+
+def test_step_bench_refuses_a_missing_record(tmp_path):
+    assert_refused(run_meas("step", tmp_path))

@@ -1,18 +1,39 @@
-# A larger time step moves the frequency
+# The time step and the integration method
 
-To shorten CI we tried a 4 ps step in place of 2 ps on the model bench's
-transistor top at tt (the 16 ns transient with its 1 mV kick, same deck
-otherwise). The frequency moved by -0.40 % at band 0, vtune 0.1 V (4.9742 to
-4.9542 GHz) and by -0.18 % at band 1, vtune 1.1 V (6.0605 to 6.0497 GHz),
-against the 0.02 % that a step change may cost. The run took 33 s of user
-CPU against about 65 s.
+A first try at a 4 ps step with method=gear, on the model bench's transistor
+top at tt (16 ns with its 1 mV kick), moved the frequency by -0.40 % at band
+0, vtune 0.1 V and by -0.18 % at band 1, vtune 1.1 V against gear at 2 ps.
+Gear is second-order backward differentiation, whose numerical lag grows as
+(omega h)^2 with a large constant; trapezoidal integration has about a
+quarter of it.
 
-Cause: method=gear is second-order backward differentiation, whose phase
-error grows as the square of omega h. At 4 ps a 5 GHz period has 50 points,
-and the numerical lag lowers the frequency by a few tenths of a per cent.
+Second try, 2026-12-24: copies of quad's deck at tt, every drawn cell
+extracted, one 14 ns record each, frequency over the cycles from 10 ns, run
+four ways at each point (scratch decks made from the CI run's quad deck; the
+same records are now `benches/step.sp`, `make step-check`, whose own run is
+not recorded yet). The step-converged frequency is taken from trapezoidal at
+2 and 1 ps as f1 + (f1 - f2)/3.
 
-Fix: none. Every transient keeps its 2 ps step. CI time came down instead
-from fewer runs (band searches that start at their corner's vtune, the S2
-fault on the tune bench), from the order cases split over two benches, from
-the model bench's runs three at a time and from the configurations running
-side by side.
+| point | gear 2 ps | trap 4 ps | trap 2 ps | trap 1 ps | trap 4 against gear 2 | lag of gear 2, trap 4 |
+|---|---|---|---|---|---|---|
+| band 0, vtune 0.1 V | 4.97423 | 4.97414 | 4.97935 | 4.98068 GHz | -0.002 % | -0.14, -0.14 % |
+| band 0, vtune 0.788 V (quad's 25 ns, 20 cycles) | 5.25385 | 5.25398 | | | +0.002 % | |
+| band 1, vtune 0.869 V | 5.81280 | 5.81614 | 5.82043 | 5.82306 GHz | +0.057 % | -0.19, -0.13 % |
+| band 1, vtune 1.1 V | 6.06061 | 6.06147 | 6.07015 | 6.07272 GHz | +0.014 % | -0.21, -0.20 % |
+
+User CPU for one record: 51 s against 28 s, 62 against 46 s, 54 against 38 s
+(gear 2 ps against trapezoidal 4 ps); the whole quad deck at tt took 238 s
+against 164 s. Tank swing moved by at most +0.12 %.
+
+Result: trapezoidal at 4 ps lags the step-converged frequency no more than
+gear at 2 ps at any point tried, and less at band 1 mid-tuning, for about
+30 % less CPU. Every transient bench, the model bench and the map now run
+trapezoidal at 4 ps. The move against the former setting is within 0.02 % at
+three points and +0.057 % at band 1, vtune 0.869 V, where the former setting
+lagged more: that point misses the 0.02 % asked of a step change, and is
+listed in `signoff/pending` (time_step). Every frequency the benches print
+lies 0.13 to 0.20 % below the step-converged value, as it did before.
+
+Peaks are now read at the vertex of a parabola through the largest sample and
+its neighbours (meas/crossings.py), since at 4 ps a sampled peak at 6 GHz may
+lie 0.3 % low.
