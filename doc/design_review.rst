@@ -7,7 +7,7 @@ reading, and were checked against the first transistor-level circuit. After
 that circuit landed, the plan for layout and model was reviewed again (DR10 to
 DR14), partly from the landed circuit's operating point. A third round read the
 drawn and extracted circuit, the model and the waveforms of a CI run (DR15 to
-DR22), and W1 came from reading a later CI run's waveforms. Each case is listed with the fix we made and the test or run that covers
+DR22), W1 came from reading a later CI run's waveforms and W2 from shortening CI. Each case is listed with the fix we made and the test or run that covers
 it.
 
 A run named "signoff" is ``signoff run signoff/tobquad.toml``, which simulates
@@ -299,3 +299,15 @@ on the extracted cells.
        impedance. quad's and pnoise's carriers would settle 0.2 to 0.4 %
        lower (doc/notes/vtune-recovery.md).
      - signoff/pending (vtune_recovery)
+   * - W2
+     - Found while shortening CI: with gear at 2 ps every transient's
+       frequency lagged the step-converged value by 0.14 to 0.21 % (tt, from
+       trapezoidal runs at 2 and 1 ps), and a 4 ps gear step lagged 0.5 %.
+     - minor
+     - Every transient now runs trapezoidal at 4 ps: a lag of 0.13 to
+       0.20 %, no more than before at any point tried, for about 30 % less
+       CPU; peaks are read at the vertex through their samples. The move
+       against the former setting, +0.057 % at band 1, vtune 0.869 V, misses
+       the 0.02 % asked of a step change (doc/notes/time-step.md).
+     - scratch copies of quad's deck at tt (2026-12-24); `make step-check`
+       (benches/step.sp, not yet run); signoff/pending (time_step)

@@ -248,24 +248,25 @@ One 30 ns transient of the whole circuit takes 110 s of user CPU at tt on one
 thread while other runs shared the machine, over the plan's 60 s budget (see
 `signoff/pending`).
 
-The last whole CI run, `.ci/run` in a fresh clone of 8b01267 with an empty
-HOME on 2026-12-24, took 39 min 5 s of wall time on this 8-core machine
-(11,799 s of user CPU), with no other run beside it. 73 tests passed, `tobquad`
-ended SIGNOFF OPEN (the model row at fast and the block check's capacitance
-row, both pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended
-SIGNOFF PASS. The four configurations ran side by side, and the `tobquad` spec
-check took 1,460 s and its faults 869 s. Its table is the same, figure for
-figure, as that of the run of 6e93048 (41 min 29 s, 12,986 s) whose figures
-are quoted above. That is over the 30 minutes asked of CI, so it is listed in
-`signoff/pending`. The run before the CI-time changes took 48 min 16 s and
-15,738 s. These changes were fewer search runs (each band search starts from
-its corner's vtune), the S2 fault at tt alone, the order cases over two
-benches, the model bench's runs three at a time and the configurations side
-by side. Since then every transient runs trapezoidal integration at 4 ps in
-place of gear at 2 ps, about 30 % less CPU for the same or a smaller lag
-behind the step-converged frequency; the frequency moved by -0.002 to
-+0.057 %, over the 0.02 % asked at band 1 mid-tuning (`doc/notes/time-step.md`,
-pending as time_step).
+The last whole CI run, `.ci/run` in a fresh clone of 0491e67 with an empty
+HOME on 2026-12-24, took 21 min 0 s of wall time on this 8-core machine
+(6,903 s of user CPU), with no other run beside it and no cache: every bench
+ran its own simulations. 76 tests passed, `tobquad` ended SIGNOFF OPEN (the
+model row at fast, 0.605 %, and the block check's capacitance row, both
+pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended SIGNOFF
+PASS. The four configurations ran side by side; the `tobquad` spec check took
+818 s and its faults 424 s, both faults caught. Its table is in
+`runs/tobquad_signoff.md`. The figures quoted above come from the run of
+6e93048 with gear at 2 ps; the new run's differ from them by at most 0.002 GHz
+in coverage and 0.002 % in the model row. Earlier CI runs took 39 min 5 s
+(8b01267, 11,799 s) and, before the band searches started from their corner's
+vtune, the S2 fault ran at tt alone, the order cases went over two benches,
+the model bench ran three at a time and the configurations side by side,
+48 min 16 s (15,738 s). The step from 39 to 21 minutes is the integration:
+every transient now runs trapezoidal at 4 ps in place of gear at 2 ps, about
+30 % less CPU for the same or a smaller lag behind the step-converged
+frequency; the frequency moved by -0.002 to +0.057 %, over the 0.02 % asked at
+band 1 mid-tuning (`doc/notes/time-step.md`, pending as time_step).
 
 ## Model
 
