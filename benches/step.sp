@@ -14,6 +14,7 @@ Ikick xdut.di_n xdut.di_p pulse(0 80u 0 1p 1p 10p)
 * benches' former setting), trapezoidal at 4 ps (their setting now), and
 * trapezoidal at 2 and 1 ps, whose difference shows how far each lies from the
 * step-converged frequency (trapezoidal's error goes as the step squared).
+* reset restores the deck's .options, so each way sets its method after it.
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
@@ -47,26 +48,26 @@ foreach index 1 2 3 4
   foreach order 1 2 3 4
     if $order = 1
       set way = gear2
-      option method=gear
       reset
+      option method=gear
       tran 2p 16n 0 2p
     end
     if $order = 2
       set way = trap4
-      option method=trap
       reset
+      option method=trap
       tran 4p 16n 0 4p
     end
     if $order = 3
       set way = trap2
-      option method=trap
       reset
+      option method=trap
       tran 2p 16n 0 2p
     end
     if $order = 4
       set way = trap1
-      option method=trap
       reset
+      option method=trap
       tran 1p 16n 0 1p
     end
     let tank_i = v(xdut.di_p)-v(xdut.di_n)

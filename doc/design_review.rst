@@ -310,4 +310,4 @@ on the extracted cells.
        against the former setting, +0.057 % at band 1, vtune 0.869 V, misses
        the 0.02 % asked of a step change (doc/notes/time-step.md).
      - scratch copies of quad's deck at tt (2026-12-24); `make step-check`
-       (benches/step.sp, not yet run); signoff/pending (time_step)
+       (benches/step.sp; its first run voided, doc/notes/time-step.md); signoff/pending (time_step)

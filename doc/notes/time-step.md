@@ -10,8 +10,7 @@ quarter of it.
 Second try, 2026-12-24: copies of quad's deck at tt, every drawn cell
 extracted, one 14 ns record each, frequency over the cycles from 10 ns, run
 four ways at each point (scratch decks made from the CI run's quad deck; the
-same records are now `benches/step.sp`, `make step-check`, whose own run is
-not recorded yet). The step-converged frequency is taken from trapezoidal at
+same records are now `benches/step.sp`, `make step-check`). The step-converged frequency is taken from trapezoidal at
 2 and 1 ps as f1 + (f1 - f2)/3.
 
 | point | gear 2 ps | trap 4 ps | trap 2 ps | trap 1 ps | trap 4 against gear 2 | lag of gear 2, trap 4 |
@@ -37,3 +36,13 @@ lies 0.13 to 0.20 % below the step-converged value, as it did before.
 Peaks are now read at the vertex of a parabola through the largest sample and
 its neighbours (meas/crossings.py), since at 4 ps a sampled peak at 6 GHz may
 lie 0.3 % low.
+
+The first run of `make step-check` (2026-12-24, on 1489fd7) set each way's
+method before `reset`, which restores the deck's own .options, so its "gear
+at 2 ps" records ran trapezoidal and read exactly as trapezoidal at 2 ps; its
+move_pct and lag_gear2_pct figures are void. Its trapezoidal figures agree
+with the table above within 0.0007 GHz (4.9741, 4.97933, 4.98064 GHz at band
+0, vtune 0.1 V; 6.06146, 6.07002, 6.0726 GHz at band 1, vtune 1.1 V) and add
+the band 0 centre: trapezoidal at 4 ps lags by 0.12 to 0.20 % at the four
+points. The deck now sets the method after `reset`; it has not been run
+since.
