@@ -311,3 +311,9 @@ on the extracted cells.
        the 0.02 % asked of a step change (doc/notes/time-step.md).
      - scratch copies of quad's deck at tt (2026-12-24); `make step-check`
        (benches/step.sp; its first run voided, doc/notes/time-step.md); signoff/pending (time_step)
+   * - D1
+     - No power-up order was stated. en raised with iref misses the 10 ns
+       start-up row.
+     - minor
+     - The datasheet and README state the order. The circuit is unchanged.
+     - start-up bench, bias settled first (signoff)

@@ -117,8 +117,10 @@ CROSSINGS_JOBS=4` on 2026-12-24; the two order runs at 85 C, 1.14 V again with
 crossings-report`); signoff's own output, misses included, is kept in
 `runs/crossings.md`.
 
-- Coverage is met at every crossing. The least margin is 0.8 % on the low
-  range's bottom at ss/bcs/85 C (5.110 GHz against 5.15).
+- Coverage is met at the four crossings where tuning was run (ff/wcs at
+  1.14 V and ss/bcs at 1.26 V, each at -20 and 85 C). Among them the least
+  margin is 0.8 % on the low range's bottom at ss/bcs/1.26 V/85 C (5.110 GHz
+  against 5.15).
 - t90 is 9.54 ns at ff, 1.14 V, 85 C and 10.61 ns at ss, 1.14 V, 85 C, where
   the start-up row is missed in the low range (listed in `signoff/pending`).
   The bias no longer doubles the tail current after enable, which had made
@@ -199,7 +201,11 @@ nb_buf stay biased. When en rises, the tails saturate and give back part of
 their channel charge to their gate lines; the enable dummies, MOS capacitors of
 the tails' own fingers driven from enb, take it back, so every tail is within
 1 % of its steady current 10 ns after en (doc/notes/enable-kick.md,
-doc/notes/buffer-enable-starved.md). No block has a feedback amplifier or a
+doc/notes/buffer-enable-starved.md). This holds when vdd and iref have settled
+before en rises, which takes several time constants of the bias cell's
+10 kOhm filter. With en raised together with iref, start-up misses the 10 ns
+row. With en held high while vdd comes up, the tails run above their steady
+current until nb_core settles. No block has a feedback amplifier or a
 self-biased loop: every current is mirrored from iref.
 
 ## Layout

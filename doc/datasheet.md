@@ -13,8 +13,8 @@ buffers with rsil loads drive the mixer. Every current is mirrored from a
 100 uA reference, and en turns every tail off through series switches above
 the tails. The bias cell buffers en and drives MOS-capacitor dummies on the
 tails' gate lines, which take back the charge the tails give up when they
-turn on, so the currents are at their steady values within 1 % 10 ns after
-en.
+turn on. With vdd and iref settled before en rises, the currents are at
+their steady values within 1 % 10 ns after en.
 
 ```
  iref band en                                 vdd (centre taps of P_I, P_Q)
@@ -45,7 +45,7 @@ The pins follow the pin list of the top cell (subcircuit `tobquad`).
 |---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V |
 | iref | input current | 100 uA, sunk by a diode-connected NMOS (the testbenches supply it from vdd) |
-| en | CMOS input | 1 = on, 0 = every tail off in the core and the buffers (series switches above the tails, so the mirror gates stay biased); one inverter's input load |
+| en | CMOS input | 1 = on, 0 = every tail off in the core and the buffers (series switches above the tails, so the mirror gates stay biased); one inverter's input load. Raise en only after vdd and iref have settled (see Start-up). |
 | band | CMOS input | 0 = low range 5.15 to 5.35 GHz (bank on), 1 = high range 5.725 to 5.85 GHz |
 | vtune | analog input | 0.1 to 1.1 V into the varactor sources and drains only (DC, no current) |
 | lo0_p/n, lo90_p/n, lo180_p/n, lo270_p/n | CML outputs | at least 400 mVpp differential into 60 fF per side |
@@ -144,8 +144,10 @@ the drawn cells extracted. Tuning from 0.1 to 1.1 V there gives:
 | ss, bcs, 1.26 V, -20 C | 5.094 to 5.730 GHz | 5.386 to 6.161 GHz | -0.165 to +0.185 deg, sigma 0.140 deg |
 | ss, bcs, 1.26 V, 85 C | 5.110 to 5.722 GHz | 5.411 to 6.149 GHz | -0.171 to +0.184 deg, sigma 0.145 deg |
 
-- Coverage holds at every crossing. The least margin is at the bottom of the
-  low range at ss, bcs, 85 C (5.110 GHz against 5.15 GHz, 0.8 %).
+- Coverage holds at the four crossings in the table, the only ones where
+  tuning was run (ff, wcs, 1.14 V and ss, bcs, 1.26 V, each at -20 and 85 C).
+  Among them the least margin is at the bottom of the low range at ss, bcs,
+  1.26 V, 85 C (5.110 GHz against 5.15 GHz, 0.8 %).
 - t90 is 9.54 ns at ff, bcs, 1.14 V, 85 C and 10.61 ns at ss, wcs, 1.14 V,
   85 C, where the low range misses the start-up row at the bottom of tuning
   (the outputs reach 90 % at 10.38 ns). The oscillator grows by about 0.9 per
@@ -197,11 +199,19 @@ bands shaded.
 
 #### Start-up
 
+The start-up figures hold when vdd and iref have settled before en rises,
+which takes several time constants of the bias cell's 10 kOhm filter into the
+24 pF capacitor and the tail gates. With en raised together with iref,
+start-up misses the 10 ns row. With en held high while vdd comes up, the
+enable dummies never act, so the tails run above their steady current until
+nb_core settles.
+
 In each range, with vtune at 0.1 V, the start-up bench first runs 25 ns with
 en high from the start, which gives the steady swing of the tanks and the four
-outputs, their frequency and the tail currents. It then runs 30 ns with en
-rising at 0.5 ns. t90 runs from en's 50 % point to the first half cycle at
-90 % of the steady swing, read for the later tank and for the latest output.
+outputs, their frequency and the tail currents. It then runs 30 ns from the
+settled operating point with en low, and en rises at 0.5 ns. t90 runs from
+en's 50 % point to the first half cycle at 90 % of the steady swing, read for
+the later tank and for the latest output.
 From 20 ns after en the envelopes (1 ns blocks) and the frequency are compared
 with the en-high run, and the core and buffer tails over five cycles from
 10 ns after en with its mean. The figures are those of the CI run.
@@ -243,8 +253,10 @@ We ran the mismatch bench at tt with its 30 fixed-seed samples (`signoff sim
 signoff/tobquad.toml mismatch --corner tt --samples 30 -j 3`, a step of `make
 plots`, run on 2026-12-24) and measured each sample with the bench's own code.
 The error is the worst of the four adjacent pairs at the buffer outputs, near
-5.25 GHz (vtune 0.788 V). The samples are listed in
-`runs/mismatch_samples.md`.
+5.25 GHz (vtune 0.788 V). Each pair's lead is the mean of its rising-edge and
+falling-edge leads, so an output's duty-cycle error does not count as phase. A
+circuit that switches on one edge alone also sees that error. The samples are
+listed in `runs/mismatch_samples.md`.
 
 | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Specification |
 |---|---|---|---|---|---|
