@@ -315,5 +315,6 @@ on the extracted cells.
      - No power-up order was stated. en raised with iref misses the 10 ns
        start-up row.
      - minor
-     - The datasheet and README state the order. The circuit is unchanged.
-     - start-up bench, bias settled first (signoff)
+     - Datasheet and README state the order.
+     - No bench runs another order. The start-up bench runs the stated one
+       (signoff).
