@@ -135,7 +135,8 @@ The same run holds the project's own rows:
 | largest terminal-pair voltage and pair Vds from en on | 1.6 V and 1.5 V | 1.508 V and 0.739 V | fast, slow |
 
 The crossings run each block's shortest bench outside the three corners, with
-the drawn cells extracted. Tuning from 0.1 to 1.1 V there gives:
+the drawn cells extracted (`make crossings` on 2026-12-24, whose output is kept
+in `runs/crossings.md`). Tuning from 0.1 to 1.1 V there gives:
 
 | Crossing | Low range | High range | Mismatch, 5 samples |
 |---|---|---|---|
