@@ -45,7 +45,13 @@ proc tobquad_tails::draw {} {
     # Four rows of four units with a dummy unit at each row end. Each row holds
     # two pairs of units of one tail (AA BB or BB AA), so a drain strip shared
     # between units of an odd finger count always stays within one tail.
+    # The rows are drawn as two arrays of two, south and north, whose tie rings
+    # meet in one tie across the middle: four 10u rows in one ring would leave
+    # the diffusion at the middle 20.9 um from the ring, past the 20 um that
+    # LU.b allows from a substrate tie; with the middle tie it is 10.4 um at most.
     set rows 4
+    set halves {-1 1}
+    set half_rows [expr {$rows / [llength $halves]}]
     set units_per_row [expr {16 / $rows}]
     set pattern {{A A B B} {B B A A} {B B A A} {A A B B}}
     set finger [expr {double($unit_w) / $unit_ng}]
@@ -57,36 +63,55 @@ proc tobquad_tails::draw {} {
     set nf [expr {($units_per_row + 2) * $unit_ng}]
 
     # Generator geometry: strip pitch l + 0.38 um, row pitch w + 0.44 um with
-    # the gate contacts shared between rows, drain vias over 95 % of the strip.
+    # the gate contacts shared between rows, the tie ring's centre 0.37 um
+    # beyond the outer contact row, drain vias over 95 % of the strip.
     set pitch [expr {$unit_l + 0.38}]
     set en_pitch [expr {$en_l + 0.38}]
     set row_pitch [expr {$finger + 0.44}]
+    set ring_gap 0.37
     set reach [expr {0.95 * ($finger - 0.15) / 2.0 - 0.05}]
     set strip0 [expr {-$nf / 2.0 * $pitch}]
     set en_half [expr {$en_nf / 2.0 * $en_pitch}]
     set en_x [expr {$strip0 - 1.15 - $en_half - 0.15}]
     set ring_x [expr {-$en_x + $en_half + 1.535}]
-    set ring_y [expr {$rows / 2.0 * $row_pitch + 0.37}]
-    set column_y [expr {$rows / 2.0 * $row_pitch + 0.145}]
+    # each array's centre sits on its own ring's half height, so the rings meet at y = 0
+    set half_y [expr {$half_rows / 2.0 * $row_pitch + $ring_gap}]
+    set ring_y [expr {2.0 * $half_y}]
+    set column_y [expr {$ring_y - $ring_gap + 0.145}]
     set south [expr {-$ring_y - 2.95}]
     set north [expr {$ring_y + 0.1}]
 
     # TAIL UNITS
     # 10u fingers at l = 2u. The gate sits at DC on nb_core, so the 35 ohm of
     # each finger's poly (7 ohm/sq, contacted at both ends) costs nothing.
-    # Drain vias stop short to clear the metal2 gate bars, and the one ring
-    # around the array is widened to hold both en switches.
-    set array [device sg13_lv_nmos w $finger l $unit_l nf $nf m $rows guard 1 \
+    # Drain vias stop short to clear the metal2 gate bars, and each array's
+    # ring is widened to hold both en switches.
+    set array [device sg13_lv_nmos w $finger l $unit_l nf $nf m $half_rows guard 1 \
         conn_gates 0 poverlap 1 viasrc 95 viadrn 95 \
         set_x_to_guard [expr {$ring_x + $strip0 - 0.15}]]
-    place XT $array 0 0
+    place XT_s $array 0 [expr {-$half_y}]
+    place XT_n $array 0 $half_y
 
     # EN SWITCHES
     # the same 10u fingers, gate at DC, three per row beside the array rows
-    set switch [device sg13_lv_nmos w $en_finger l $en_l nf $en_nf m $rows guard 0 \
+    set switch [device sg13_lv_nmos w $en_finger l $en_l nf $en_nf m $half_rows guard 0 \
         conn_gates 1 poverlap 1]
-    place XEi $switch $en_x 0
-    place XEq $switch [expr {-$en_x}] 0
+    foreach half $halves tag {s n} {
+        place XEi_$tag $switch $en_x [expr {$half * $half_y}]
+        place XEq_$tag $switch [expr {-$en_x}] [expr {$half * $half_y}]
+    }
+
+    # Row centres and gate contact rows, south array first
+    set row_ys {}
+    set contact_ys {}
+    foreach half $halves {
+        for {set row 0} {$row < $half_rows} {incr row} {
+            lappend row_ys [expr {$half * $half_y + ($row - ($half_rows - 1) / 2.0) * $row_pitch}]
+        }
+        for {set contact 0} {$contact <= $half_rows} {incr contact} {
+            lappend contact_ys [expr {$half * $half_y + ($contact - $half_rows / 2.0) * $row_pitch}]
+        }
+    }
 
     # ROW WIRING
     # Metal3 tracks in each row: xti in the top third, vss in the middle and
@@ -95,7 +120,7 @@ proc tobquad_tails::draw {} {
     set en_left [expr {$en_x - $en_half - 0.2}]
     set en_right [expr {$en_x + $en_half + 0.2}]
     for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {($row - ($rows - 1) / 2.0) * $row_pitch}]
+        set y [lindex $row_ys $row]
         set upper [list [expr {$y + $third / 2.0 + 0.6}] [expr {$y + $reach + 0.05}]]
         set middle [list [expr {$y - $third / 2.0}] [expr {$y + $third / 2.0}]]
         set lower [list [expr {$y - $reach - 0.05}] [expr {$y - $third / 2.0 - 0.6}]]
@@ -168,8 +193,7 @@ proc tobquad_tails::draw {} {
     set unit_x1 [expr {$strip0 + $unit_ng * $pitch + 0.3}]
     set dummy_x2 [expr {$strip0 + $unit_ng * $pitch - 0.3}]
     set nb_x [expr {2.0 * $pitch}]
-    for {set contact 0} {$contact <= $rows} {incr contact} {
-        set y [expr {($contact - $rows / 2.0) * $row_pitch}]
+    foreach y $contact_ys {
         rect metal2 $unit_x1 [expr {$y - 0.145}] [expr {-$unit_x1}] [expr {$y + 0.145}]
         mirrored metal2 [expr {$strip0 - 0.1}] [expr {$y - 0.145}] $dummy_x2 [expr {$y + 0.145}]
         for {set strip 0} {$strip < $unit_ng} {incr strip} {

@@ -81,7 +81,7 @@ schematic, and the cell's own row is met on its extraction.
 
 | Configuration | Cell size | Row at tt, extracted |
 |---|---|---|
-| `signoff/tobquad_core.toml` | 220.40 x 98.45 um | I leads Q by 90.03 deg (86 to 94) |
+| `signoff/tobquad_core.toml` | 220.40 x 99.19 um | I leads Q by 90.03 deg (86 to 94) |
 | `signoff/tobquad_buf.toml` | 41.39 x 32.41 um | 691.85 mVpp at 5.85 GHz into 60 fF (at least 400); output pole 12.90 GHz (at least 12) |
 | `signoff/tobquad_bias.toml` | 116.46 x 68.06 um | buffer tail 1.933 mA from 100 uA (1.9 to 2.1) |
 
@@ -214,8 +214,8 @@ The core, the buffer and the bias cell are drawn in Magic from the kit's
 device generators, with wires and vias placed by the scripts in `layout/`.
 `layout/tobquad_core.tcl` sources `layout/tobquad_tank.tcl` (one tank:
 varactors, bank and fixed MIM, placed for I and mirrored for Q) and
-`layout/tobquad_tails.tcl` (the sixteen tail units in one common-centroid
-array with dummies, and both en switches); `layout/tobquad_buf.tcl` and
+`layout/tobquad_tails.tcl` (the sixteen tail units in common centroid over
+two arrays with dummies, and both en switches); `layout/tobquad_buf.tcl` and
 `layout/tobquad_bias.tcl` draw the other two cells. `layout/extblock.py` adds
 the EXTBlock layer over the rppd bodies, which Magic does not write. `make
 layout` builds the three GDS files in `build/layout/` from source (`make
@@ -231,7 +231,10 @@ lumped models with no layout.
 - Each pair row holds eight 4-finger segments, p and n alternating, with a
   dummy at each end.
 - The tail units form two tails in four rows (AABB, BBAA) with a dummy unit at
-  each row end.
+  each row end, drawn as two arrays of two rows whose substrate tie rings meet
+  across the middle. By the drawn sizes the n+ diffusion farthest from a tie,
+  at the middle of each array, lies 10.4 um from it, within the 20 um of
+  rule LU.b.
 - The RF ports (drains, gates, S2 ends) leave on TopMetal2 at the west (I) and
   east (Q) edges; ti and tq on TopMetal2 and the control ports on Metal3 at the
   south edge.

@@ -352,7 +352,7 @@ The sizes are the bounding boxes of the top cells in the GDS files that
 
 | Cell | Size | Instances |
 |---|---|---|
-| tobquad_core | 220.40 x 98.45 um | 1 |
+| tobquad_core | 220.40 x 99.19 um | 1 |
 | tobquad_buf | 41.39 x 32.41 um | 4 |
 | tobquad_bias | 116.46 x 68.06 um | 1 |
 
