@@ -31,7 +31,7 @@ mixer.
 ## Results
 
 All figures below come from one whole CI run, `.ci/run` in a fresh clone of
-6e93048 on 2026-12-24, whose table of `signoff run signoff/tobquad.toml` is kept in
+0538208 on 2026-12-25, whose table of `signoff run signoff/tobquad.toml` is kept in
 `runs/tobquad_signoff.md`. Every bench of that run simulated the drawn core,
 buffers and bias as extracted (`make layout`, Magic's capacitance extraction,
 one transistor instance a finger, pre_layout = 0) inside the schematic top,
@@ -43,37 +43,37 @@ in the same top. The datasheet is `doc/datasheet.md`. Corners: tt (27 C,
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.03 deg | tt | extracted |
-| function, every corner | 86 to 94 deg | 90.03 deg | fast | extracted |
+| function_tt, I leads Q at the outputs | 86 to 94 deg | 90.04 deg | tt | extracted |
+| function, every corner | 86 to 94 deg | 90.04 deg | fast | extracted |
 | cover_low_bottom | at most 5.15 GHz | 5.046 GHz | fast | extracted |
 | cover_low_top | at least 5.35 GHz | 5.467 GHz | slow | extracted |
 | cover_high_bottom | at most 5.725 GHz | 5.337 GHz | fast | extracted |
-| cover_high_top | at least 5.85 GHz | 5.983 GHz | slow | extracted |
-| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 0.73 deg | tt | extracted |
-| quadrature_stretch | +/-2 deg | 0.73 deg | tt | extracted |
+| cover_high_top | at least 5.85 GHz | 5.985 GHz | slow | extracted |
+| quadrature, mean +/- 3 sigma, 30 samples | +/-4 deg | 0.82 deg | tt | extracted |
+| quadrature_stretch | +/-2 deg | 0.82 deg | tt | extracted |
 | startup_time, tanks and outputs against the en-high swing | at most 10 ns | 7.34 ns | fast | extracted |
 | startup_order | 45 to 135 deg | 90.02 deg | fast | extracted |
-| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 703 mVpp | slow | extracted |
+| drive, least of four buffers at 5.85 GHz | at least 400 mVpp | 704 mVpp | slow | extracted |
 | power, supply current | at most 20 mA | 13.66 mA | tt | extracted |
-| phase_noise, Leeson and bias parts at 1 MHz | at most -105 dBc/Hz | -108.70 dBc/Hz | slow | extracted (estimate) |
-| phase_noise_stretch | at most -112 dBc/Hz | -108.70 dBc/Hz, missed | slow | extracted (estimate) |
-| model, frequency against transistors, six points | at most 0.5 % | 0.603 %, missed (tt 0.301 %, slow 0.287 %) | fast | model against extracted, pending |
-| model_tt (project), the model row at tt | at most 0.5 % | 0.301 % | tt | model against extracted |
-| model_check_c (project), block check capacitance | at most 0.3 % | 1.54 %, missed (0.36 to 1.54 %) | slow | model against extracted, pending |
+| phase_noise, Leeson and bias parts at 1 MHz | at most -105 dBc/Hz | -108.69 dBc/Hz | slow | extracted (estimate) |
+| phase_noise_stretch | at most -112 dBc/Hz | -108.69 dBc/Hz, missed | slow | extracted (estimate) |
+| model, frequency against transistors, six points | at most 0.5 % | 0.604 %, missed (tt 0.306 %, slow 0.287 %) | fast | model against extracted, pending |
+| model_tt (project), the model row at tt | at most 0.5 % | 0.306 % | tt | model against extracted |
+| model_check_c (project), block check capacitance | at most 0.3 % | 1.55 %, missed (0.36 to 1.55 %) | slow | model against extracted, pending |
 | model_check_g (project), block check conductance | at most 2 % | 0.83 % | tt | model against extracted |
-| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.60 to 90.39 deg | tt | extracted |
+| mismatch_order (project), I leads Q in every sample | 86 to 94 deg | 89.68 to 90.66 deg | tt | extracted |
 | order (project), wrong-sense starts and enable | 86 to 94 deg | 90.03 deg | slow | extracted |
 | order_change (project), band changes and en restart | 86 to 94 deg | 90.02 deg | slow | extracted |
 | order_tune (project), both ends of tuning | 86 to 94 deg | 90.02 deg | fast | extracted |
-| quad_centre (project), quad against its band centre | at most 20 MHz | 2.75 MHz | tt | extracted |
-| device_voltage (project), largest terminal pair | at most 1.6 V | 1.552 V | fast | extracted |
+| quad_centre (project), quad against its band centre | at most 20 MHz | 3.36 MHz | slow | extracted |
+| device_voltage (project), largest terminal pair | at most 1.6 V | 1.553 V | fast | extracted |
 | device_vds (project), pair Vds | at most 1.5 V | 0.727 V | slow | extracted |
-| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.441 to 2.560 mA | slow, fast | extracted |
-| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.925 to 2.086 mA | slow, fast | extracted |
+| tail_i, tail_q (project), core tails | 2.375 to 2.625 mA | 2.441 to 2.559 mA | slow, fast | extracted |
+| tail_buf (project), 0-degree buffer tail | 1.90 to 2.10 mA | 1.926 to 2.088 mA | slow, fast | extracted |
 | startup_settled (project), envelopes from 20 ns after en | at most 5 % | 0.66 % | fast | extracted |
 | startup_frequency (project), from 20 ns after en | at most 0.1 % | 0.014 % | slow | extracted |
 | startup_tails (project), 10 ns after en | at most 2 % | 0.60 % | slow | extracted |
-| startup_device_voltage, startup_device_vds (project) | 1.6 V, 1.5 V | 1.508 V, 0.739 V | fast, slow | extracted |
+| startup_device_voltage, startup_device_vds (project) | 1.6 V, 1.5 V | 1.509 V, 0.739 V | fast, slow | extracted |
 
 Each drawn cell also passes its own sign-off in the same CI run (SIGNOFF
 PASS): the kit's KLayout DRC finds no error, Magic and Netgen match the
@@ -90,14 +90,14 @@ core's configuration, as it must. `signoff/tobquad.toml` holds the two circuit
 faults, each a patch in `tests/faults/` applied to a copy:
 
 - `s2_in_phase` joins S2_Q to pair I's sources in phase. The VCOs then lock
-  in phase (lead -0.003 to 0.011 deg at the band centres in the CI run's
+  in phase (lead -0.003 to 0.012 deg at the band centres in the CI run's
   patched copy), and signoff sees the function_tt row fail. The fault is
   judged at tt alone: once I and Q lock in phase, quad's band-centre search
   wanders for up to twelve runs, and a start from a small kick in the tune and
   order benches has not settled by the end of their records.
 - `band_swapped` swaps sw and swb inside the bias, so the transistors run in
   the other range while the model follows the band pin. In the CI run's
-  patched copy the model reads 8.19 % at tt, and signoff sees model_tt fail.
+  patched copy the model reads 8.21 % at tt, and signoff sees model_tt fail.
   The fault is judged on that row because the model row itself misses at fast
   without it.
 
@@ -257,17 +257,17 @@ One 30 ns transient of the whole circuit takes 110 s of user CPU at tt on one
 thread while other runs shared the machine, over the plan's 60 s budget (see
 `signoff/pending`).
 
-The last whole CI run, `.ci/run` in a fresh clone of 0491e67 with an empty
-HOME on 2026-12-24, took 21 min 0 s of wall time on this 8-core machine
-(6,903 s of user CPU), with no other run beside it and no cache: every bench
+The last whole CI run, `.ci/run` in a fresh clone of 0538208 with an empty
+HOME on 2026-12-25, took 30 min 7 s of wall time on this 8-core machine
+(10,297 s of user CPU), with no other run beside it and no cache: every bench
 ran its own simulations. 76 tests passed, `tobquad` ended SIGNOFF OPEN (the
-model row at fast, 0.605 %, and the block check's capacitance row, both
+model row at fast, 0.604 %, and the block check's capacitance row, both
 pending), and `tobquad_core`, `tobquad_buf` and `tobquad_bias` ended SIGNOFF
 PASS. The four configurations ran side by side; the `tobquad` spec check took
-818 s and its faults 424 s, both faults caught. Its table is in
-`runs/tobquad_signoff.md`. The figures quoted above come from the run of
-6e93048 with gear at 2 ps; the new run's differ from them by at most 0.002 GHz
-in coverage and 0.002 % in the model row. Earlier CI runs took 39 min 5 s
+1,204 s and its faults 574 s, both faults caught. Its table is in
+`runs/tobquad_signoff.md`, and the figures quoted above are its own. The run
+of 0491e67 on 2026-12-24, with the same integration, took
+21 min 0 s (6,903 s; spec 818 s, faults 424 s). Earlier CI runs took 39 min 5 s
 (8b01267, 11,799 s) and, before the band searches started from their corner's
 vtune, the S2 fault ran at tt alone, the order cases went over two benches,
 the model bench ran three at a time and the configurations side by side,
@@ -324,10 +324,12 @@ in each range and prints freq_err_pct, the largest of the six frequency
 errors. Its runs go three at a time, each ngspice on one thread; one corner
 takes 780 to 1,010 s of CPU (`cpu_s`).
 
-The row is met at tt (0.301 %) and slow (0.287 %) with errors of both signs,
-and missed at fast (0.603 %, the top of the high range, every error there
-negative). The block check's conductance row is met at every corner and its
-capacitance row at none (0.36 to 1.54 % against 0.3). Seven attempts are
+In the model bench of attempt 7 (2026-12-24, `runs/attempts/model_7.md`) the
+row is met at tt (0.301 %) and slow (0.287 %) with errors of both signs, and
+missed at fast (0.603 %, the top of the high range, every error there
+negative); the CI run of 0538208 refitted it and read 0.306, 0.287 and
+0.604 %. The block check's conductance row is met at every corner and its
+capacitance row at none (0.36 to 1.55 % against 0.3 in that CI run). Seven attempts are
 recorded in `runs/attempts/`; the last three, since the review, leave the
 fast corner out of reach for this model, and the row stays open in
 `signoff/pending` with its best figure. The band-swap fault is judged on

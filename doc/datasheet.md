@@ -74,12 +74,17 @@ tank I. Offsets are untrimmed. Results are given at three corners:
 
 The figures below come from three sets of runs, and each table names its set:
 
-- The CI run is `.ci/run` in a fresh clone of 6e93048 on 2026-12-24, whose
+- The CI run is `.ci/run` in a fresh clone of 0538208 on 2026-12-25, whose
   `signoff run signoff/tobquad.toml` table is kept in `runs/tobquad_signoff.md`.
 - The crossings are `make crossings` on 2026-12-24. Their output is kept in
   `runs/crossings.md`.
 - The plot runs are the commands of `make plots`. Their figures are kept in
   `runs/tuning.md` and `runs/mismatch_samples.md`.
+
+The crossings, the plot runs and the model and map runs named below ran on
+2026-12-24, on the core as drawn then, with one substrate tie ring round all
+four rows of its tail array. The CI run is the only set run on the layout as
+drawn now, with a tie across the middle of that array (see Layout).
 
 ### Extracted
 
@@ -95,24 +100,24 @@ figure in this table is the worst over those corners, taken from that run.
 
 | Figure | Specification | Result | Corner |
 |---|---|---|---|
-| I leads Q at the outputs, both ranges at their band centres | 86 to 94 deg | 90.03 deg | fast |
+| I leads Q at the outputs, both ranges at their band centres | 86 to 94 deg | 90.04 deg | fast |
 | low range, lowest frequency over vtune 0.1 to 1.1 V | at most 5.15 GHz | 5.046 GHz | fast |
 | low range, highest frequency | at least 5.35 GHz | 5.467 GHz | slow |
 | high range, lowest frequency | at most 5.725 GHz | 5.337 GHz | fast |
-| high range, highest frequency | at least 5.85 GHz | 5.983 GHz | slow |
-| quadrature error near 5.25 GHz, mean +/- 3 sigma of 30 samples | within +/-4 deg (stretch +/-2 deg) | -0.631 to +0.728 deg | tt |
+| high range, highest frequency | at least 5.85 GHz | 5.985 GHz | slow |
+| quadrature error near 5.25 GHz, mean +/- 3 sigma of 30 samples | within +/-4 deg (stretch +/-2 deg) | -0.797 to +0.821 deg | tt |
 | en to 90 % of the en-high swing, tanks and outputs, both ranges | at most 10 ns | 7.34 ns | fast |
 | I leads Q once settled after en | 45 to 135 deg | 90.02 deg | fast |
-| least swing of the four buffers at 5.85 GHz, 60 fF per side | at least 400 mVpp | 703 mVpp | slow |
+| least swing of the four buffers at 5.85 GHz, 60 fF per side | at least 400 mVpp | 704 mVpp | slow |
 | supply current, buffers and bias included | at most 20 mA | 13.66 mA | tt |
-| phase noise at 1 MHz from 5.25 GHz, estimate | at most -105 dBc/Hz (stretch -112) | -108.70 dBc/Hz | slow |
+| phase noise at 1 MHz from 5.25 GHz, estimate | at most -105 dBc/Hz (stretch -112) | -108.69 dBc/Hz | slow |
 
 Every row in the table is met, and the stretch row of phase noise is missed.
 The phase noise is an estimate, because ngspice has no periodic noise
 analysis. It sums Leeson's equation (device noise from `.noise`, the settled
-swing and the loaded Q of an open-loop copy tuned to the carrier, -108.93
+swing and the loaded Q of an open-loop copy tuned to the carrier, -108.935
 dBc/Hz) and the bias noise that reaches the tails at 1 MHz through the
-measured pushing (0.381 MHz/uA, 3.08 pA/rtHz, -121.62 dBc/Hz). The supply
+measured pushing (0.393 MHz/uA, 3.08 pA/rtHz, -121.36 dBc/Hz). The supply
 current is judged on the extracted cells here, where the specification asks
 for the schematic. The mismatch rows run at tt only.
 
@@ -123,16 +128,16 @@ The same run holds the project's own rows:
 | I leads Q after a full-swing wrong-sense start in each range and a wrong-sense enable | 86 to 94 deg | 90.02 to 90.03 deg | every corner |
 | I leads Q after both band changes and an en restart | 86 to 94 deg | 90.02 deg | every corner |
 | I leads Q at both ends of tuning in both ranges | 86 to 94 deg | 90.02 deg | fast (worst) |
-| I leads Q in every one of the 30 mismatch samples | 86 to 94 deg | 89.60 to 90.39 deg | tt |
-| quad's frequency against its band centre | at most 20 MHz | 0.20 to 2.75 MHz | every corner |
-| largest core terminal-pair voltage, mid and ends of tuning | at most 1.6 V | 1.552 V | fast |
+| I leads Q in every one of the 30 mismatch samples | 86 to 94 deg | 89.68 to 90.66 deg | tt |
+| quad's frequency against its band centre | at most 20 MHz | 0.16 to 3.36 MHz | every corner |
+| largest core terminal-pair voltage, mid and ends of tuning | at most 1.6 V | 1.553 V | fast |
 | largest drain-source voltage of the pairs | at most 1.5 V | 0.727 V | slow |
-| core tail current, I and Q | 2.375 to 2.625 mA | 2.441 to 2.560 mA | slow to fast |
-| 0-degree buffer tail current | 1.90 to 2.10 mA | 1.925 to 2.086 mA | slow to fast |
+| core tail current, I and Q | 2.375 to 2.625 mA | 2.441 to 2.559 mA | slow to fast |
+| 0-degree buffer tail current | 1.90 to 2.10 mA | 1.926 to 2.088 mA | slow to fast |
 | envelopes from 20 ns after en, against the en-high run | at most 5 % | 0.66 % | fast |
 | frequency from 20 ns after en, against the en-high run | at most 0.1 % | 0.014 % | slow |
 | core and buffer tails 10 ns after en, against the en-high run | at most 2 % | 0.60 % | slow |
-| largest terminal-pair voltage and pair Vds from en on | 1.6 V and 1.5 V | 1.508 V and 0.739 V | fast, slow |
+| largest terminal-pair voltage and pair Vds from en on | 1.6 V and 1.5 V | 1.509 V and 0.739 V | fast, slow |
 
 The crossings run each block's shortest bench outside the three corners, with
 the drawn cells extracted (`make crossings` on 2026-12-24, whose output is kept
@@ -183,7 +188,7 @@ range and as the largest slope between neighbouring points.
 | fast | low | 5.046 GHz | 5.616 GHz | 517 MHz/V | 1550 MHz/V |
 | fast | high | 5.337 GHz | 6.010 GHz | 614 MHz/V | 1790 MHz/V |
 
-The end points agree with the tune bench of the CI run. The curve is flat at
+The end points lie within 3 MHz of the tune bench of the CI run. The curve is flat at
 low vtune and steepest where the varactors leave inversion, which follows the
 supply and the threshold: between 0.6 and 0.7 V at slow, 0.8 and 0.9 V at tt,
 and 0.9 and 1.0 V at fast. Both bands fall on the steep part, between 0.67 and
@@ -220,10 +225,10 @@ with the en-high run, and the core and buffer tails over five cycles from
 | Corner | Range | t90, tanks | t90, outputs | Envelope at 20 ns | Frequency at 20 ns | Tails at 10 ns |
 |---|---|---|---|---|---|---|
 | tt | low | 7.09 ns | 6.90 ns | 0.11 % | 0.0007 % | 0.22 % |
-| tt | high | 5.12 ns | 4.95 ns | 0.09 % | 0.0010 % | 0.27 % |
-| slow | low | 7.16 ns | 6.97 ns | 0.64 % | 0.014 % | 0.60 % |
-| slow | high | 5.23 ns | 5.06 ns | 0.62 % | 0.014 % | 0.60 % |
-| fast | low | 7.34 ns | 7.10 ns | 0.66 % | 0.006 % | 0.50 % |
+| tt | high | 5.12 ns | 4.94 ns | 0.09 % | 0.0009 % | 0.27 % |
+| slow | low | 7.16 ns | 6.97 ns | 0.62 % | 0.014 % | 0.60 % |
+| slow | high | 5.19 ns | 5.06 ns | 0.62 % | 0.014 % | 0.60 % |
+| fast | low | 7.34 ns | 7.10 ns | 0.66 % | 0.006 % | 0.51 % |
 | fast | high | 5.87 ns | 5.60 ns | 0.61 % | 0.005 % | 0.51 % |
 | Limit | | 10 ns | 10 ns | 5 % | 0.1 % | 2 % |
 
@@ -235,9 +240,9 @@ low, and when they saturate their channel charge would pull nb_core and nb_buf
 down through the bias filter. MOS-capacitor dummies of the tails' own fingers,
 driven from the inverted enable, give that charge back at the same edge
 (`doc/notes/enable-kick.md`, `doc/notes/buffer-enable-starved.md`). The
-largest terminal-pair voltage from en on is 1.508 V (fast), within the 1.6 V
-row. With en low the circuit draws 0.603 mA from the supply at tt, 0.589 mA
-at slow and 0.618 mA at fast (the bench's idd_off_ma in the CI run). That is
+largest terminal-pair voltage from en on is 1.509 V (fast), within the 1.6 V
+row. With en low the circuit draws 0.602 mA from the supply at tt, 0.587 mA
+at slow and 0.617 mA at fast (the bench's idd_off_ma in the CI run). That is
 the 100 uA reference and the bias cell's mirrors and filters, which stay
 biased so that the tails come back at their steady current.
 
@@ -263,8 +268,12 @@ listed in `runs/mismatch_samples.md`.
 |---|---|---|---|---|---|
 | 30 | +0.048 deg | 0.226 deg | -0.631 deg | +0.728 deg | within +/-4 deg (stretch +/-2 deg) |
 
-Sigma is the sample standard deviation, as in the CI run, whose figures these
-samples reproduce. Every sample has I leading Q, by 89.60 to 90.39 deg.
+Sigma is the sample standard deviation, as in the CI run. Every sample has I
+leading Q, by 89.60 to 90.39 deg. These samples ran on the core as drawn on
+2026-12-24, as did the CI run of 6e93048, whose figures they reproduce. The CI
+run of 0538208, on the layout as drawn now, reads -0.797 deg for mean - 3
+sigma and +0.821 deg for mean + 3 sigma, with I leading Q in every sample by
+89.68 to 90.66 deg.
 
 ![Quadrature error of the mismatch samples](plots/quadrature.png)
 
@@ -297,7 +306,8 @@ fit). The model bench fits it to the extracted core at each corner and
 compares frequencies at vtune 0.1, 0.6 and 1.1 V in each range
 (`signoff sim signoff/tobquad.toml model --corner tt,slow,fast -j 3`, run on
 2026-12-24, recorded in `runs/attempts/model_7.md`). The CI run refitted the
-model and read the same three figures.
+model on the layout as drawn now and read 0.306 % at tt, 0.287 % at slow and
+0.604 % at fast.
 
 | Corner | Largest frequency error | Errors | Swing, model / transistors | Specification |
 |---|---|---|---|---|
