@@ -199,7 +199,7 @@ on the extracted cells.
        the same bench. Extracted, every tail is within 0.61 % of that run's
        10 ns after en, the envelopes within 0.66 % and the frequency within
        0.014 % from 20 ns on, the drains at most 1.509 V during start-up;
-       t90 is 4.9 to 7.3 ns (doc/notes/enable-kick.md).
+       t90 is 4.9 to 7.3 ns (CI run of 0538208; doc/notes/enable-kick.md).
      - startup bench, rows startup_time, startup_settled,
        startup_frequency, startup_tails and startup_device_* (signoff);
        startup at the crossings (make crossings)
